@@ -5,14 +5,24 @@ vramp RAMP 0 pwl(0 5.0 10m 5.0 110m 5.5 210m 5.0)
 rramp RAMP STORE 10
 vsense STORE VSTORE 0
 
-* 5 nA into IB_SUP from a cascoded pmos mirror on the store, standing in for the bias block
-* (a plain mirror gives about 6 nA with 4.4 v across its output device)
-iref REF_LOW 0 5n
-xref_top REF_MID REF_MID STORE STORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_bottom REF_LOW REF_LOW REF_MID STORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout_top OUT_MID REF_MID STORE STORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout_bottom MIRROR REF_LOW OUT_MID STORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-vib MIRROR IB_SUP 0
+* bias block on the store, its supervisor output metered
+xbias STORE 0 ib_deta ib_detb ib_ldo ib_sup_out ib_drv ib_dly VB_LS BIAS_OK bias
+vib ib_sup_out IB_SUP 0
+
+* receiving diodes of the other blocks
+xdeta ib_deta ib_deta 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdetb ib_detb ib_detb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xldo ib_ldo ib_ldo 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv ib_drv ib_drv 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdly ib_dly ib_dly 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bridge low-side pair on vb_ls, legs at the store
+xlsa STORE VB_LS 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=4 ad=29 as=29 pd=201 ps=201
+xlsb STORE VB_LS 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=4 ad=29 as=29 pd=201 ps=201
+
+* ldo gates on bias_ok
+xokp bias_ok_n BIAS_OK STORE STORE sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xokn bias_ok_n BIAS_OK 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * reference through its source impedance
 vref_source VREF_SOURCE 0 {vref}
@@ -31,7 +41,7 @@ tran 20u 210m
 let ishunt = @m.xsup.xsh.msky130_fd_pr__nfet_g5v0d10v5[id]
 let istore = i(vsense)
 
-* idle current of the supervisor at 5.0 v, without the 5 nA that IB_SUP brings in
+* idle current of the supervisor at 5.0 v, without the bias current that IB_SUP brings in
 meas tran iq avg istore from=5m to=10m
 let iq_na = iq*1e9
 echo "iq_na = $&iq_na"
@@ -40,9 +50,16 @@ let ib_sup_na = ib*1e9
 echo "ib_sup_na = $&ib_sup_na"
 
 * onset and full shunt on the rising sweep
-meas tran onset_v find v(STORE) when ishunt=100n rise=1
+* The onset is printed only with the bias current within a factor of three of 5 nA, because a dead
+* bias block leaves the supervisor clamping on its no-bias path.
+meas tran onset find v(STORE) when ishunt=100n rise=1
 meas tran full_v find v(STORE) when ishunt=300u rise=1
-echo "onset_v = $&onset_v"
+let bias_ok = (ib gt 5e-9/3) and (ib lt 3*5e-9)
+if bias_ok
+  echo "onset_v = $&onset"
+else
+  echo "bias block off its operating point, no onset"
+end
 echo "shunt_300ua_v = $&full_v"
 
 * clamping by voltage: rises before the shunt conducts, falls on the way down

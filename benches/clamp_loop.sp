@@ -9,12 +9,24 @@ cstore STORE 0 22n
 * probe: the loop gain is -v(STORE)/v(VSTORE) with the capacitor and inductor as the only load at STORE
 vprobe STORE VSTORE dc 0 ac 1
 
-* 5 nA into IB_SUP from a cascoded pmos mirror on the store, standing in for the bias block
-iref REF_LOW 0 5n
-xref_top REF_MID REF_MID VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_bottom REF_LOW REF_LOW REF_MID VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout_top OUT_MID REF_MID VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout_bottom IB_SUP REF_LOW OUT_MID VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bias block on the store pin, its supervisor output metered
+xbias VSTORE 0 ib_deta ib_detb ib_ldo ib_sup_out ib_drv ib_dly VB_LS BIAS_OK bias
+vib ib_sup_out IB_SUP 0
+
+* receiving diodes of the other blocks
+xdeta ib_deta ib_deta 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdetb ib_detb ib_detb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xldo ib_ldo ib_ldo 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdrv ib_drv ib_drv 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdly ib_dly ib_dly 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bridge low-side pair on vb_ls, legs at the store
+xlsa VSTORE VB_LS 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=4 ad=29 as=29 pd=201 ps=201
+xlsb VSTORE VB_LS 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=4 ad=29 as=29 pd=201 ps=201
+
+* ldo gates on bias_ok
+xokp bias_ok_n BIAS_OK VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xokn bias_ok_n BIAS_OK 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * reference through its source impedance
 vref_source VREF_SOURCE 0 {vref}
@@ -27,6 +39,9 @@ cclamping CLAMPING 0 10f
 * the working points lie above the overvoltage and power-good thresholds; these hints keep the
 * operating point off the unstable middle of the hysteresis
 .nodeset v(xsup.over)=5.3 v(xsup.over_n)=0 v(xsup.low)=0 v(xsup.good)=5.3 v(xsup.no_bias)=0 v(xsup.bias_ok)=5.3 v(PG)=5.3 v(CLAMPING)=5.3
+* the bias block's running state near 5.33 v, so that each operating point starts close to it
+.nodeset v(xbias.vp)=4.44 v(xbias.vpc)=3.46 v(xbias.c)=0.99 v(xbias.a)=0.59 v(xbias.x)=0.027 v(xbias.s)=0 v(xbias.sb)=5.33
++ v(xbias.d)=5.32 v(xbias.g1)=0 v(xbias.g1b)=5.33 v(xbias.u)=5.33 v(xbias.ub)=0 v(BIAS_OK)=5.33 v(VB_LS)=0.116
 
 .control
 set worst = 360
@@ -54,7 +69,13 @@ foreach capacitance 22n 1u
     op
     let shunt = @m.xsup.xsh.msky130_fd_pr__nfet_g5v0d10v5[id]
     let store = v(VSTORE)
-    echo "working point: $capacitance, shunt $&shunt A at $&store V"
+    let bias = i(vib)
+    echo "working point: $capacitance, shunt $&shunt A at $&store V, bias $&bias A"
+    let bias_ok = (bias gt 5e-9/3) and (bias lt 3*5e-9)
+    if not bias_ok
+      echo "bias block off its operating point"
+      let stop = no_bias
+    end
     let miss = abs(shunt/$current - 1)
     if miss > 0.05
       echo "working point missed"

@@ -69,6 +69,39 @@ def edges(times, signal, threshold, rising=True):
     return found
 
 
+def flip_pulses(times, inductor_current, level=1e-3, merge=5e-6):
+    """Start and end of each flip: a pulse of |inductor current| at or above level.
+
+    Lobes closer than merge seconds belong to one flip, because a switch opened after the
+    current has reversed leaves a second lobe of the other sign right after the first.
+    """
+    check_trace(times, inductor_current)
+    if level <= 0 or merge < 0:
+        raise ValueError("level must be positive and merge not negative")
+    pulses = []
+    start = None
+    previous_time, previous_value = times[0], abs(inductor_current[0])
+    if previous_value >= level:
+        start = previous_time
+    for time, value in zip(times[1:], inductor_current[1:]):
+        magnitude = abs(value)
+        if start is None and magnitude >= level:
+            weight = (level - previous_value) / (magnitude - previous_value)
+            start = previous_time + weight * (time - previous_time)
+        elif start is not None and magnitude < level:
+            weight = (previous_value - level) / (previous_value - magnitude)
+            stop = previous_time + weight * (time - previous_time)
+            if pulses and start - pulses[-1][1] < merge:
+                pulses[-1] = (pulses[-1][0], stop)
+            else:
+                pulses.append((start, stop))
+            start = None
+        previous_time, previous_value = time, magnitude
+    if start is not None:
+        raise ValueError(f"a flip that started at {start} s has not ended by the end of the trace")
+    return pulses
+
+
 def timely_flips(flip_starts, extrema, window_start, window_stop, allowed):
     """Extrema in the window that get exactly one flip start within allowed seconds after them.
 

@@ -137,3 +137,66 @@ def test_power_good_time_needs_the_store_in_range():
     assert figures.power_good_time(times, late, store, 4.5) == 4.0
     with pytest.raises(ValueError):
         figures.power_good_time(times, [0.0] * 5, store, 4.5)
+
+
+def half_sine_pulse(times, start, width, peak):
+    return [
+        peak * math.sin(math.pi * (time - start) / width) if start <= time <= start + width else 0.0
+        for time in times
+    ]
+
+
+def test_flip_pulses_known_answer():
+    times = [index * 1e-7 for index in range(2001)]
+    current = [
+        a + b
+        for a, b in zip(
+            half_sine_pulse(times, 20e-6, 7.4e-6, 10e-3), half_sine_pulse(times, 150e-6, 2.1e-6, -3e-3)
+        )
+    ]
+    pulses = figures.flip_pulses(times, current)
+    assert len(pulses) == 2
+    # |i| crosses 1 mA at asin(0.1) / pi of the width from each end
+    edge = math.asin(0.1) / math.pi
+    assert pulses[0][0] == pytest.approx(20e-6 + edge * 7.4e-6, abs=2e-8)
+    assert pulses[0][1] == pytest.approx(20e-6 + (1 - edge) * 7.4e-6, abs=2e-8)
+    assert pulses[1][0] == pytest.approx(150e-6 + math.asin(1 / 3) / math.pi * 2.1e-6, abs=2e-8)
+
+
+def test_flip_pulses_ignores_a_flip_signal_without_current():
+    # the driver's flip output high for 7 us while the switch never closed: no current, no flip
+    times = [index * 1e-7 for index in range(1001)]
+    flip = [5.0 if 20e-6 <= time <= 27e-6 else 0.0 for time in times]
+    current = [0.2e-3 * value / 5.0 for value in flip]
+    assert figures.edges(times, flip, 2.5) != []
+    assert figures.flip_pulses(times, current) == []
+
+
+def test_flip_pulses_merges_the_reversed_lobe_of_a_late_switch_off():
+    times = [index * 1e-8 for index in range(3001)]
+    current = [
+        a + b
+        for a, b in zip(
+            half_sine_pulse(times, 2e-6, 7.4e-6, 10e-3), half_sine_pulse(times, 9.4e-6, 7.4e-6, -2e-3)
+        )
+    ]
+    assert len(figures.flip_pulses(times, current)) == 1
+    # two flips 50 us apart stay two
+    times = [index * 1e-7 for index in range(1001)]
+    current = [
+        a + b
+        for a, b in zip(
+            half_sine_pulse(times, 10e-6, 7.4e-6, 10e-3), half_sine_pulse(times, 67e-6, 7.4e-6, -10e-3)
+        )
+    ]
+    assert len(figures.flip_pulses(times, current)) == 2
+
+
+def test_flip_pulses_rejects_a_pulse_cut_off_by_the_trace_end_and_garbled_input():
+    times = [0.0, 1e-6, 2e-6]
+    with pytest.raises(ValueError):
+        figures.flip_pulses(times, [0.0, 2e-3, 3e-3])
+    with pytest.raises(ValueError):
+        figures.flip_pulses(times, [0.0, float("nan"), 0.0])
+    with pytest.raises(ValueError):
+        figures.flip_pulses(times, [0.0, 0.0])
