@@ -9,7 +9,7 @@ DESIGN := benches/design.toml
 
 .PHONY: all typ corners slow coldstart test clean
 
-all: build/logic/tracker.sp
+all: build/logic/tracker.sp build/logic/tracker_cosim.vvp
 
 build/logic/tracker_syn.v: logic/tracker.sv logic/synth.tcl
 	mkdir -p build/logic
@@ -18,6 +18,11 @@ build/logic/tracker_syn.v: logic/tracker.sv logic/synth.tcl
 build/logic/tracker.sp: build/logic/tracker_syn.v scripts/vlog2spice.py
 	python3 scripts/vlog2spice.py $< $(CELLS)/spice/sky130_fd_sc_hd.spice tracker $(TRACKER_PORTS) > $@.tmp
 	mv $@.tmp $@
+
+# d_cosim takes its ports from the first root module, so -s keeps the kit's cell models out of the roots
+build/logic/tracker_cosim.vvp: logic/tracker_cosim_top.sv build/logic/tracker_syn.v
+	iverilog -g2012 -DFUNCTIONAL '-DUNIT_DELAY=#1' -s tracker_cosim_top -o $@ $< \
+		$(CELLS)/verilog/primitives.v $(CELLS)/verilog/sky130_fd_sc_hd.v build/logic/tracker_syn.v
 
 typ: all
 	signoff sim $(DESIGN) gain --corner tt

@@ -9,8 +9,9 @@ xs2 HB SW_G SW_S SW_S sky130_fd_pr__nfet_g5v0d10v5 w=250 l=0.5 nf=10 ad=72.5 as=
 xdpw SW_S VSTORE sky130_fd_pr__model__parasitic__diode_pw2dn area=1800 perim=170
 xdnw VSS VSTORE sky130_fd_pr__model__parasitic__diode_ps2dn area=2400 perim=200
 
-* keeps the switch off while the driver is unpowered
-xrgs SW_G SW_S SW_S sky130_fd_pr__res_high_po w=0.35 l=190
+* keeps the switch off while the driver is unpowered. 8 Mohm against the 30 pF bootstrap lets the
+* gate drive droop less than 5% over a 12 us flip
+xrgs SW_G SW_S SW_S sky130_fd_pr__res_high_po w=0.35 l=8000
 
 * clamp diodes take the inductor current left at switch-off, up to about 10 mA.
 * the upper one is the drain junction of an off pmos, because the kit's pd2nw_11v0 diode

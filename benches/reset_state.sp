@@ -1,0 +1,32 @@
+* reset state of the whole circuit with the store at its dc value, for every whole-circuit deck.
+* the deck names the legs ha, hb and lx
+
+* bias core and its start-up, idle once the core runs
+.nodeset v(xdut.xbias.a)=0.59 v(xdut.xbias.c)=0.99 v(xdut.xbias.x)=0.027 v(xdut.xbias.nb)=0.30
+.nodeset v(xdut.xbias.vp)={vdd-0.89} v(xdut.xbias.vpc)={vdd-1.86} v(xdut.xbias.v1)={vdd-0.81}
+.nodeset v(xdut.xbias.na)={vdd-0.76} v(xdut.xbias.nc)={vdd-0.76}
+.nodeset v(xdut.xbias.d)={vdd} v(xdut.xbias.s)=0 v(xdut.xbias.sb)={vdd}
+.nodeset v(xdut.xbias.g1)=0 v(xdut.xbias.g1b)={vdd} v(xdut.xbias.u)={vdd} v(xdut.xbias.ub)=0
+
+* vb_ls replica loop
+.nodeset v(xdut.xbias.rd)={vdd-0.72} v(xdut.xbias.nd)=0.54 v(xdut.vb_ls)=0.12
+
+* ldo loop
+.nodeset v(xdut.vddl)=1.81 v(xdut.xldo.gate)=2.8 v(xdut.xldo.tail)=0.45
+
+* supervisor clamp loop. its tail follows the shunt current, which is nearly zero below the
+* clamp threshold, so the loop has no stiffer solution to fall into
+.nodeset v(xdut.xsup.amp_tail)=2.4 v(xdut.xsup.amp_mirror)=0.5 v(xdut.xsup.shunt_gate)=0.005
+.nodeset v(xdut.xsup.follow)={vdd-0.55}
+
+* detectors above their rise threshold
+.nodeset v(xdut.xdeta.sense)={vddl} v(xdut.xdeta.top)={vddl} v(xdut.xdeta.feedback)=0
+.nodeset v(xdut.xdetb.sense)={vddl} v(xdut.xdetb.top)={vddl} v(xdut.xdetb.feedback)=0
+
+* legs at rest after a stroke into contact: ha low, hb at the store. the cross-coupled top pair
+* holds either state, and the low leg sits where its detector's own current meets the low-side
+* leak, a few tens of millivolts above its rise threshold
+.nodeset v(ha)=0.1 v(hb)={vdd} v(lx)=0.1
+
+* boot is held only by the picoamperes through the driver's bootstrap diodes
+.nodeset v(xdut.boot)={vdd-1.3}
