@@ -92,3 +92,83 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - serious
      - CLAMPING also rises when the store passes about 5.23 V, by a comparator on the clamp divider.
      - clamp bench, CLAMPING thresholds; the ovp run at 1 Hz from reset is pending (ovp-1hz)
+
+Review of the first landed circuit
+----------------------------------
+
+The landed blocks were read as netlists and the flip path was simulated in short decks at tt. A run named as pending is listed in signoff/pending with its reason.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - The 190 kohm keeper from SW_G to SW_S drained the bootstrap with a 4 µs time constant, so the switch opened mid-ring.
+     - serious
+     - An 8 Mohm kit resistor against a 30 pF bootstrap, and the gate driver's own pull-down holds the gate off whenever the driver is powered.
+     - driver bench (benches/driver.sp), drive_droop_pct over a 12.5 µs flip; the bench is not in the sign-off configuration yet (r3-driver-step)
+   * - F2
+     - The current-starved timers lost their charge to the sink's drain node and ran 5 to 15 times short.
+     - serious
+     - Timers up to 1 µs are RC delays through kit poly resistors into MIM capacitors; the 20 µs and 50 µs timers keep starved sinks with timing capacitors ten times the switched node.
+     - driver bench, every timer's delay (r3-driver-step)
+   * - F3
+     - A refused detector edge stayed pending and fired when the refusal ended.
+     - serious
+     - An edge disarms its side 150 ns later whether or not the flip was accepted.
+     - driver bench lane r, refused_flips for edges while blanked, clamping, with FLIP_EN low, and not yet armed (r3-driver-step)
+   * - F4
+     - The gate driver's PMOS saw 5.42 V, from a 4.71 V bootstrap and a set pull-down that dragged its gate below SW_S.
+     - serious
+     - Three diode drops charge the bootstrap (3.7 V at a 5.0 V store), and long set and reset pull-downs lose against the latch NMOS, which hold each latch node near SW_S.
+     - driver bench, vgs_max_v and undershoot_max_v (r3-driver-step)
+   * - F5
+     - The timers followed the supply at power-up, so a side could be armed at reset release.
+     - serious
+     - Arming and blanking are held idle while the logic rail is not good or RST_N is low, and blanking lasts 50 µs from reset release.
+     - driver bench lane r, the edge 10 µs after reset release (r3-driver-step)
+   * - F6
+     - The whole circuit had no operating point and fell back to a transient start.
+     - serious
+     - RST_N also resets the driver; nodesets on the self-biased loops and the bridge legs (benches/reset_state.sp).
+     - op bench, row reset_op at tt, slow_cold and fast_hot
+   * - F7
+     - The whole circuit was too slow for sign-off.
+     - serious
+     - The tracker runs in Icarus through d_cosim in the long benches, 2.4 times faster per simulated microsecond at tt. KLU is not used, because it breaks the operating point.
+     - tracker_cosim bench, rows tracker_cosim_codes and tracker_codes; the README's timing table; the gain bench is pending
+   * - F8
+     - Flips were counted from FLIP, not from the switch.
+     - serious
+     - A flip is a pulse of inductor current above 1 mA (figures.flip_pulses).
+     - tests/test_figures.py, including FLIP high with no current
+   * - F9
+     - The clamp rows were measured with an ideal bias.
+     - serious
+     - The clamp and clamp-loop benches take IB_SUP from the bias block.
+     - clamp_onset and clamp_stability at tt, slow_cold and fast_hot
+   * - F10
+     - The startup bench left the detectors out.
+     - serious
+     - Both detectors on VDDL from the bias block, with their legs and loads, and ready requires their levels and bias.
+     - startup row at tt, slow_cold and fast_hot
+   * - F11
+     - In a separated flip the LX pad, winding and snubber ride on HB, which the dummy on HA does not match.
+     - minor
+     - Open.
+     - the run with HB loaded 20% heavier than HA is pending (r1-leg-imbalance)
+   * - F12
+     - Blanking ran 58 to 64 µs, because the large sinks of the short timers kicked the shared bias node.
+     - minor
+     - The short timers no longer use the bias node, which carries 1 pF.
+     - driver bench, blank_us (r3-driver-step)
+   * - F13
+     - HA reached 6.43 V and LX 5.90 V in the reset-release flip.
+     - minor
+     - The flip at reset release is gone with F5.
+     - largest leg voltages of the whole-circuit benches, pending with them

@@ -1,13 +1,5 @@
-# Driver: flip latch and blanking in the whole circuit
+# Driver: flip latch, timers and blanking
 
-In the first whole-circuit runs at tt (the gain bench's flipping deck, and a flip-path deck with the bridge, switch, detectors, driver, level shifts and delay line on fixed codes) the sequencer did not make one clean flip per extremum.
+In the first whole-circuit runs the sequencer fired in bursts, once raised FLIP with no detector edge, and did not always close the switch. A reading of the netlist and short flip-path decks found the causes. The switch gate's 190 kohm keeper drained the bootstrap with a 4 us time constant. The current-starved timers lost their timing charge to the sink's drain node at once, so they ran 5 to 15 times short and the end-sense window closed before LX could move. A refused detector edge stayed pending as a level and fired the moment blanking ended. The timers gave no delay at power-up, and the big sinks of the short timers kicked the shared 5 nA bias node at every flip, so blanking ran long.
 
-What was seen:
-- The flip latch set for only a few nanoseconds. The trigger that set it was cleared through the arm latch as soon as FLIP and SIDE were both high, and the blanking timer fell as soon as FLIP rose, so the set input lasted about as long as the latch took to hold. With ngspice taking nanosecond steps across the edge, the latch sometimes held and sometimes fell back.
-- After that was changed (the arm clear and the blanking timer now start from START, 100 ns after FLIP), flips still came in bursts of two or three within a few microseconds, a side-B flip came in mid-stroke shortly after power-up, and a side-A flip of the right width (7.6 µs at code 28) left the harvester voltage unchanged, so the switch did not close.
-
-In the flip-path deck, FLIP also rose at 1238.0 µs while FIRE_B was low and HB was still conducting at -0.25 V, stayed high for the full 2.1 µs of code B, and the switch never closed because no set pulse reached the floating latch.
-
-Cause, as far as it is known: the blanking and arming timers do not hold the sequencer off after a flip, and the set pulse does not always reach the floating latch. The detectors' outputs around a flip and the timers' behaviour at power-up were not yet examined.
-
-Fix: open. The next steps are a driver bench that drives FIRE, DONE and the common-mode step of SW_S from the bench (the finding R3 bench), checking the arm, blank, set and reset sequence at each corner, before the whole circuit is run again.
+Fix: the driver was rewritten. Timers of 100 ns to 1 us are RC delays through kit poly resistors into 0.5 to 1 pF MIM capacitors, and only the 20 us arming and 50 us blanking timers are starved from the bias, whose node carries 1 pF. A detector edge disarms its side 150 ns later whether or not a flip was accepted, so a refused edge is dropped. Arming, blanking and every latch are held in their idle state while the logic rail is not good or RST_N is low. The keeper is an 8 Mohm kit resistor against a 30 pF bootstrap. The driver bench (benches/driver.sp) drives FIRE, DONE, CLAMPING and FLIP_EN from bench sources into three copies of the driver with their flip switches and the harvester ringing through the inductor, and prints every timer, the gate drive over a 12.5 us flip, the end sense in both directions and the flips made in the refused-trigger cases.
