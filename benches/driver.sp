@@ -113,15 +113,20 @@ cfb_r flipb_r 0 30f
 .nodeset v(xbias.vp)=4.107 v(xbias.vpc)=3.126 v(xbias.a)=0.594 v(xbias.c)=0.999 v(xbias.x)=0.027
 + v(xbias.nb)=0.311 v(xbias.v1)=4.185 v(xbias.d)=4.99 v(xbias.rd)=4.27 v(xbias.nd)=0.55
 
-.option method=gear
+.csparam vdd={vdd}
+
+* the default charge tolerance (10 fC) exceeds the whole swing of a logic node, and the default
+* truncation tolerance lets a timer edge run through several latches in one long step, where the
+* solver can settle them in the wrong state. both are tightened so the step follows every gate
+.option method=gear chgtol=1e-16 trtol=1
 .control
 save v(vs) v(ok) v(flip_c) v(start_c) v(strobe_c) v(ended_c) v(swg_c) v(sws_c) v(boot_c) v(lx_c)
 + v(ha_c) v(hb_c) v(fa_c) v(xdrv_c.setp) v(xdrv_c.twin) v(xdrv_c.armreq_a) v(xdrv_c.armin_a)
-+ v(xdrv_c.blankb) v(xdrv_c.fired_a) v(xdrv_c.q) v(xdrv_c.qb) v(xdrv_c.lxs) v(xdrv_c.bd1)
++ v(xdrv_c.blankb) v(xdrv_c.fired_a) v(xdrv_c.q) v(xdrv_c.qb) v(xdrv_c.vpass)
 + v(flip_s) v(strobe_s) v(ended_s) v(swg_s) v(sws_s) v(boot_s) v(xdrv_s.q) v(xdrv_s.qb) v(lx_s)
-+ v(ha_s) v(hb_s) v(xdrv_s.lxs) v(xdrv_s.bd1)
++ v(ha_s) v(hb_s) v(xdrv_s.vpass)
 + v(flip_r) v(swg_r) v(sws_r) v(side_r)
-tran 2n 850u
+tran 500n 850u
 
 * sequencer timers, lane c
 meas tran t_arm trig v(xdrv_c.armin_a) val={vdd/2} rise=1 targ v(xdrv_c.armreq_a) val={vdd/2} rise=1
@@ -134,57 +139,46 @@ meas tran t_strobe_on trig v(flip_c) val={vdd/2} fall=1 targ v(strobe_c) val={vd
 meas tran t_strobe_off trig v(flip_c) val={vdd/2} fall=1 targ v(strobe_c) val={vdd/2} fall=1
 meas tran t_blank trig v(flip_c) val={vdd/2} fall=1 targ v(xdrv_c.blankb) val={vdd/2} rise=1 td=300u
 meas tran t_ended_settle trig v(flip_c) val={vdd/2} fall=1 targ v(ended_c) val={vdd/2} rise=1
-meas tran t_switch_on trig v(flip_c) val={vdd/2} rise=1 targ v(swg_c) val={vdd/2} rise=1
 
 * gate drive 1 us into the flip and just before its end
 let drive_c = v(swg_c) - v(sws_c)
+meas tran t_switch_on trig v(flip_c) val={vdd/2} rise=1 targ drive_c val=2 rise=1
 meas tran t_flip_c when v(flip_c)={vdd/2} rise=1
 meas tran t_done_c when v(flip_c)={vdd/2} fall=1
 meas tran drive_start find drive_c at=301.5u
 meas tran drive_end find drive_c at=312.45u
 let droop_pct = 100 * (1 - drive_end / drive_start)
 
+* flips per lane, counted on rising edges; lane r counts switch closures
+let n = length(time)
+let t_edge = time[1,n-1]
+let up = v(flip_c) gt vdd/2
+let rise = (up[1,n-1] - up[0,n-2]) gt 0.5
+let flips_c = floor(mean(rise) * length(rise) + 0.5)
+let up = v(flip_s) gt vdd/2
+let rise = (up[1,n-1] - up[0,n-2]) gt 0.5
+let flips_s = floor(mean(rise) * length(rise) + 0.5)
+let drive_r = v(swg_r) - v(sws_r)
+let up = drive_r gt 2
+let rise = (up[1,n-1] - up[0,n-2]) gt 0.5
+let closures_r = floor(mean(rise) * length(rise) + 0.5)
+let first_window = mean(rise * (t_edge gt 299u) * (t_edge lt 302u)) * length(rise)
+let second_window = mean(rise * (t_edge gt 759u) * (t_edge lt 762u)) * length(rise)
+let accepted = (first_window gt 0.5) + (second_window gt 0.5)
+let refused = closures_r - accepted
+
 * end sense: the contact flip outlasts its half period, so its current has ended; the separated
-* flip is cut short, so its current has not
-meas tran ended_contact find v(ended_c) at=314u
-meas tran ended_separated find v(ended_s) at=303.5u
+* flip is cut short, so its current has not. each must hold to the end of the run
+meas tran ended_contact min v(ended_c) from=313u to=850u
+meas tran ended_separated max v(ended_s) from=302u to=850u
 
 * the mirror step after the separated flip must leave the switch off
 let drive_s = v(swg_s) - v(sws_s)
-meas tran drive_s_after max drive_s from=302.3u to=340u
 meas tran drive_s_on find drive_s at=301u
+meas tran drive_s_after max drive_s from=301.6u to=850u
 meas tran sws_s_step max v(sws_s) from=300u to=303u
 
-* lane r: flips counted by switch closures
-let drive_r = v(swg_r) - v(sws_r)
-meas tran n1 when drive_r=2 rise=1
-meas tran n2 when drive_r=2 rise=2
-let accepted = 0
-let refused = 0
-if (n1 gt 299u) and (n1 lt 302u)
-  let accepted = accepted + 1
-else
-  let refused = refused + 1
-end
-if (n2 gt 759u) and (n2 lt 762u)
-  let accepted = accepted + 1
-else
-  let refused = refused + 1
-end
-meas tran drive_r_max max drive_r from=310u to=759u
-if drive_r_max gt 1
-  let refused = refused + 1
-end
-meas tran drive_r_late max drive_r from=770u to=850u
-if drive_r_late gt 1
-  let refused = refused + 1
-end
-meas tran drive_r_early max drive_r from=0 to=299u
-if drive_r_early gt 1
-  let refused = refused + 1
-end
-
-* largest stresses on the floating side, both lanes that flip in each direction
+* largest stresses on the floating side and on the end-sense pass device, both directions
 let boot_sws_c = v(boot_c) - v(sws_c)
 let boot_sws_s = v(boot_s) - v(sws_s)
 let boot_qb_c = v(boot_c) - v(xdrv_c.qb)
@@ -195,8 +189,8 @@ let qb_under_c = v(sws_c) - v(xdrv_c.qb)
 let q_under_c = v(sws_c) - v(xdrv_c.q)
 let qb_under_s = v(sws_s) - v(xdrv_s.qb)
 let q_under_s = v(sws_s) - v(xdrv_s.q)
-let pass_c = v(xdrv_c.bd1) - v(xdrv_c.lxs)
-let pass_s = v(xdrv_s.bd1) - v(xdrv_s.lxs)
+let pass_c = v(xdrv_c.vpass) - v(lx_c)
+let pass_s = v(xdrv_s.vpass) - v(lx_s)
 meas tran m1 max boot_sws_c from=101u
 meas tran m2 max boot_sws_s from=101u
 meas tran m3 max boot_qb_c from=101u
@@ -213,9 +207,28 @@ meas tran u3 max qb_under_s from=101u
 meas tran u4 max q_under_s from=101u
 meas tran boot_c_max max v(boot_c) from=101u
 meas tran boot_s_max max v(boot_s) from=101u
-let vgs_max = max([m1, m2, m3, m4, m5, m6, m7, m8, m9, m10])
-let under_max = max([u1, u2, u3, u4])
-let boot_max = max([boot_c_max, boot_s_max])
+let vgs = vector(10)
+let vgs[0] = m1
+let vgs[1] = m2
+let vgs[2] = m3
+let vgs[3] = m4
+let vgs[4] = m5
+let vgs[5] = m6
+let vgs[6] = m7
+let vgs[7] = m8
+let vgs[8] = m9
+let vgs[9] = m10
+let vgs_max = vecmax(vgs)
+let under = vector(4)
+let under[0] = u1
+let under[1] = u2
+let under[2] = u3
+let under[3] = u4
+let under_max = vecmax(under)
+let boot_max = boot_c_max
+if boot_s_max gt boot_max
+  let boot_max = boot_s_max
+end
 
 let t_arm_us = t_arm * 1e6
 let t_blank_us = t_blank * 1e6
@@ -241,6 +254,8 @@ echo "ended_settled_ns = $&t_ended_ns"
 echo "strobe_on_ns = $&t_strobe_on_ns"
 echo "strobe_off_ns = $&t_strobe_off_ns"
 echo "flip_width_us = $&flip_width_us"
+echo "flips_contact = $&flips_c"
+echo "flips_separated = $&flips_s"
 echo "drive_start_v = $&drive_start"
 echo "drive_end_v = $&drive_end"
 echo "drive_droop_pct = $&droop_pct"

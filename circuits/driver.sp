@@ -44,7 +44,8 @@ cwy Y VSS 2f
 .ends drv_nor3
 
 * long timer: OUT rises once the timing node has been discharged by k x 5 nA, and falls at once.
-* the timing capacitor is ten times the switched node, so the delay is set by it alone
+* the long gate of the first inverter and the junctions add about 40% to the timing capacitor,
+* and the sink widths k allow for it
 .subckt drv_dlyr IN OUT VDD VSS NB k=1 cw=1 cl=1
 xp x IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn x IN s VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -82,8 +83,8 @@ xir1 rst rstn VSTORE VSS drv_inv
 * arming: a side is armed once its detector has been low for 20 us out of reset
 xaia FIRE_A rst armin_a VSTORE VSS drv_nor2
 xaib FIRE_B rst armin_b VSTORE VSS drv_nor2
-xtaa armin_a armreq_a VSTORE VSS IB drv_dlyr k=1 cw=4.2 cl=4.2
-xtab armin_b armreq_b VSTORE VSS IB drv_dlyr k=1 cw=4.2 cl=4.2
+xtaa armin_a armreq_a VSTORE VSS IB drv_dlyr k=1.35 cw=4.2 cl=4.2
+xtab armin_b armreq_b VSTORE VSS IB drv_dlyr k=1.35 cw=4.2 cl=4.2
 
 * a detector edge disarms its side 150 ns later, flip or not, so a refused edge is dropped
 xtfa FIRE_A fired_a VSTORE VSS drv_rc r=440 c=16
@@ -101,7 +102,7 @@ xtrg trig_a_n trig_b_n trig VSTORE VSS drv_nand2
 * blanking: 50 us from the fall of flip, and from reset release
 xbli FLIPB rstn blank_in_n VSTORE VSS drv_nand2
 xblv blank_in_n blank_in VSTORE VSS drv_inv
-xtbl blank_in blankb VSTORE VSS IB drv_dlyr k=1 cw=6.6 cl=6.6
+xtbl blank_in blankb VSTORE VSS IB drv_dlyr k=1.23 cw=6.6 cl=6.6
 
 * enable: flips allowed, store not clamping, not blanked, out of reset
 xicl CLAMPING clamp_n VSTORE VSS drv_inv
@@ -176,6 +177,8 @@ xse1 sens sens_n VSTORE VSS drv_inv
 * because lxs tops out near 3 V
 xpv1 pv1 pv1 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xpv2 vpass vpass pv1 pv1 sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* 5 nA keeps the diodes conducting; with no current the pass gate floats up to the store
+xpvs vpass IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcpv vpass VSS sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xlxp LX vpass lxs VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlhp n1 sens_n VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -6,12 +6,15 @@ xs1 LX SW_G SW_S SW_S sky130_fd_pr__nfet_g5v0d10v5 w=250 l=0.5 nf=10 ad=72.5 as=
 xs2 HB SW_G SW_S SW_S sky130_fd_pr__nfet_g5v0d10v5 w=250 l=0.5 nf=10 ad=72.5 as=72.5 pd=60 ps=60
 
 * isolated p-well: p-well to deep n-well, deep n-well to substrate, 40 x 45 um
-xdpw SW_S VSTORE sky130_fd_pr__model__parasitic__diode_pw2dn area=1800 perim=170
+* the p-well junction is the drain junction of an off pmos with the same capacitance (0.36 pF at
+* 5 V). the kit's pw2dn diode puts a sub-picoohm series resistance on sw_s, and the rounding
+* noise it adds to the floating gate-drive island collapsed the transient step to femtoseconds
+xdpw SW_S VSTORE VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=960 as=11.6 pd=140 ps=22
 xdnw VSS VSTORE sky130_fd_pr__model__parasitic__diode_ps2dn area=2400 perim=200
 
-* keeps the switch off while the driver is unpowered. 8 Mohm against the 30 pF bootstrap lets the
-* gate drive droop less than 5% over a 12 us flip
-xrgs SW_G SW_S SW_S sky130_fd_pr__res_high_po w=0.35 l=8000
+* keeps the switch off while the driver is unpowered. 10 Mohm against the 30 pF bootstrap lets the
+* gate drive droop less than 5% over a 12 us flip, with the low resistor corner at 70 C
+xrgs SW_G SW_S SW_S sky130_fd_pr__res_high_po w=0.35 l=10000
 
 * clamp diodes take the inductor current left at switch-off, up to about 10 mA.
 * the upper one is the drain junction of an off pmos, because the kit's pd2nw_11v0 diode

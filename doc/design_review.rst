@@ -110,7 +110,7 @@ The landed blocks were read as netlists and the flip path was simulated in short
    * - F1
      - The 190 kohm keeper from SW_G to SW_S drained the bootstrap with a 4 µs time constant, so the switch opened mid-ring.
      - serious
-     - An 8 Mohm kit resistor against a 30 pF bootstrap, and the gate driver's own pull-down holds the gate off whenever the driver is powered.
+     - A 10 Mohm kit resistor against a 30 pF bootstrap, and the gate driver's own pull-down holds the gate off whenever the driver is powered.
      - driver bench (benches/driver.sp), drive_droop_pct over a 12.5 µs flip; the bench is not in the sign-off configuration yet (r3-driver-step)
    * - F2
      - The current-starved timers lost their charge to the sink's drain node and ran 5 to 15 times short.
