@@ -1,7 +1,10 @@
 fogflip cold start from an empty, unloaded 22 nf store under 200 hz drive
 
-.include $ROOT/circuits/fogflip.sp
+.include $ROOT/circuits/fogflip_cosim.sp
 .include $ROOT/benches/harvester.sp
+
+* icarus tracker, delayed by the maximum step so that its outputs never truncate a step
+.model tracker_vvp d_cosim(simulation="ivlng" delay=10u sim_args=["$ROOT/build/logic/tracker_cosim.vvp"])
 
 xharv ha hb harvester freq=200
 lflip ha lxi 1m
@@ -23,10 +26,11 @@ ren en_src flip_en 10k
 vrst rst_src 0 pwl(0 0 10u 0 11u {vddl})
 rrst rst_src rst_n 10k
 
-xdut ha hb lx vstore_pin 0 vref pg flip_en rst_n fogflip
+xdut ha hb lx vstore_pin 0 vref pg flip_en rst_n fogflip_cosim
 cpg pg 0 1p
 
-.option method=gear
+* xspice devices cut trtol to 1 unless xtrtol says otherwise
+.option method=gear xtrtol=7
 .save v(vstore_pin) v(pg) i(lflip) v(xdut.vddl_ok) v(xdut.vddl)
 .control
 * the run stops once power-good is high, which needs the store above 4.5 v

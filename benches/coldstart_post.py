@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Figures of the cold-start bench: time to power-good and the switch current before VDDL_OK."""
+"""Figures of the cold-start bench: time to power-good, the switch current before VDDL_OK and
+the flips on the way."""
 import os
 import pathlib
 import sys
@@ -8,6 +9,24 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts
 import figures  # noqa: E402
 
 STORE_MIN = 4.5
+LEVEL = 1e-3
+MERGE = 5e-6
+
+
+def started_flips(times, current):
+    """Pulses of inductor current that start in the trace, counting one that the stop cut short."""
+    figures.check_trace(times, current)
+    end = len(times)
+    while end > 0 and abs(current[end - 1]) >= LEVEL:
+        end -= 1
+    if end < 2:
+        raise ValueError("the inductor current never falls below the flip level")
+    pulses = figures.flip_pulses(times[:end], current[:end], LEVEL, MERGE)
+    if end == len(times):
+        return len(pulses)
+    # a pulse still running at the stop is a flip of its own unless it continues the last one
+    joined = pulses and times[end] - pulses[-1][1] < MERGE
+    return len(pulses) + (0 if joined else 1)
 
 
 def main():
@@ -16,6 +35,7 @@ def main():
         workdir / "coldstart.txt", ["store", "pg", "inductor", "ok", "vddl"]
     )
     print(f"vddl_max_v = {max(columns['vddl']):.3f}")
+    print(f"flips = {started_flips(times, columns['inductor'])}")
     ok_edges = figures.edges(times, [o - s / 2 for o, s in zip(columns["ok"], columns["store"])], 0.0)
     if not ok_edges:
         sys.stderr.write("VDDL_OK never rose, so the switch current before it is not measured\n")

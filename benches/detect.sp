@@ -1,7 +1,11 @@
 fogflip detection at a contact extremum of 1 hz motion, from 5 ms before it to 15 ms after
 
-.include $ROOT/circuits/fogflip.sp
+.include $ROOT/circuits/fogflip_cosim.sp
 .include $ROOT/benches/harvester.sp
+.include $ROOT/benches/reset_state.sp
+
+* icarus tracker, delayed by the maximum step so that its outputs never truncate a step
+.model tracker_vvp d_cosim(simulation="ivlng" delay=10u sim_args=["$ROOT/build/logic/tracker_cosim.vvp"])
 
 * 1 hz motion, started 5 ms before contact, so the contact extremum falls at 5 ms
 xharv ha hb harvester freq=1 delay=-0.995
@@ -20,24 +24,26 @@ csnub snub 0 10p
 .param xplate = {(vh0 - 0.04934) / 1.002768}
 .ic v(ha)=-0.5 v(hb)={vdd + 0.3} v(xharv.mid)={-0.5 - xplate}
 
+* store at its dc value, and reset held from the operating point until 4 us
 vstore store 0 {vdd}
 rstore store vstore_pin 1
 cstore vstore_pin 0 22n
 
 vref vref_src 0 {vref}
 rref vref_src vref 100k
-ven en_src 0 pwl(0 0 1u {vddl})
+ven en_src 0 {vddl}
 ren en_src flip_en 10k
-vrst rst_src 0 pwl(0 0 10u 0 11u {vddl})
+vrst rst_src 0 pwl(0 0 4u 0 4.1u {vddl})
 rrst rst_src rst_n 10k
 
-xdut ha hb lx vstore_pin 0 vref pg flip_en rst_n fogflip
+xdut ha hb lx vstore_pin 0 vref pg flip_en rst_n fogflip_cosim
 cpg pg 0 1p
 
-.option method=gear
-.save v(ha) v(hb) i(lflip) v(xdut.flip) v(vstore_pin)
+* xspice devices cut trtol to 1 unless xtrtol says otherwise
+.option method=gear xtrtol=7
+.save v(ha) v(hb) i(lflip)
 .control
 tran 10u 20m
-wrdata detect.txt v(ha) v(hb) i(lflip) v(xdut.flip) v(vstore_pin)
+wrdata detect.txt v(ha) v(hb) i(lflip)
 .endc
 .end

@@ -12,11 +12,8 @@ REVERSAL = 5e-3
 
 def main():
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    times, columns = figures.read_columns(
-        workdir / "detect.txt", ["ha", "hb", "inductor", "flip", "store"]
-    )
-    store = columns["store"][0]
-    flips = len(figures.edges(times, columns["flip"], store / 2))
+    times, columns = figures.read_columns(workdir / "detect.txt", ["ha", "hb", "inductor"])
+    flips = len(figures.flip_pulses(times, columns["inductor"]))
     harvester = [a - b for a, b in zip(columns["ha"], columns["hb"])]
     print(f"flips = {flips}")
     print(f"drop_v = {figures.detection_drop(times, harvester, columns['inductor'], REVERSAL):.4f}")

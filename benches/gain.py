@@ -4,6 +4,8 @@
 Runs both decks at the corner that signoff sets, each in its own ngspice process, and
 prints the charge gain of the eighth motion cycle, the contact-side flip efficiency, the
 count of timely flips and the largest voltages seen on the nodes near the device ratings.
+Both decks start from the reset operating point with the store held, and flips are counted
+from the inductor current.
 """
 import os
 import pathlib
@@ -18,13 +20,14 @@ FREQUENCY = 200.0
 CYCLE = 8
 STORE = 5.0
 FLIP_WINDOW = 200e-6
+MAX_STEP = 200e-9
+SETTLE = 1e-6
 
 # node: (deck expression, what it is)
 PROBES = [
     ("ha", "v(ha)"),
     ("hb", "v(hb)"),
     ("store", "i(vstore)"),
-    ("flip", "v(xdut.flip)"),
     ("vstore", "v(vstore_pin)"),
     ("ga", "v(xdut.xbr.ga)"),
     ("gb", "v(xdut.xbr.gb)"),
@@ -33,6 +36,7 @@ PROBES = [
     ("swg", "v(xdut.sw_g)"),
     ("lx", "v(lx)"),
     ("vddl", "v(xdut.vddl)"),
+    ("inductor", "i(lflip)"),
 ]
 
 
@@ -42,10 +46,13 @@ def deck(header, netlist, flip_enable, stop, waves):
     return f"""fogflip gain bench, flipping {'on' if flip_enable else 'off'}
 .include {header}
 .include {netlist}
-.include {ROOT}/circuits/fogflip.sp
 .include {ROOT}/benches/harvester.sp
+.include {ROOT}/benches/reset_state.sp
 
-* harvester and the off-chip inductor, with its winding capacitance and a board snubber on lx
+* icarus tracker, delayed by the maximum step so that its outputs never truncate a step
+.model tracker_vvp d_cosim(simulation="ivlng" delay={MAX_STEP:g} sim_args=["./tracker_cosim.vvp"])
+
+* harvester at rest at contact, off-chip inductor with its winding capacitance and a board snubber
 xharv ha hb harvester freq={FREQUENCY}
 lflip ha lxi 1m
 rflip lxi lx 20
@@ -55,32 +62,51 @@ cpadlx lx 0 5p
 rsnub lx snub 10k
 csnub snub 0 10p
 
-* store held at 5.0 v through the bond wire and board, switched on at the start so that the
-* circuit powers up from reset
-vstore store 0 pwl(0 0 10u {STORE})
+* store held at {STORE} V through the bond wire and board
+vstore store 0 {STORE}
 rstore store vstore_pin 1
 cstore vstore_pin 0 22n
 
-* reference and logic inputs through real source impedances
+* reference and logic inputs through real source impedances, reset released at 4 us
 vref vref_src 0 {{vref}}
 rref vref_src vref 100k
-ven en_src 0 pwl(0 0 1u {enable})
+ven en_src 0 {enable}
 ren en_src flip_en 10k
-vrst rst_src 0 pwl(0 0 10u 0 11u {{vddl}})
+vrst rst_src 0 pwl(0 0 4u 0 4.1u {{vddl}})
 rrst rst_src rst_n 10k
 
-xdut ha hb lx vstore_pin 0 vref pg flip_en rst_n fogflip
+xdut ha hb lx vstore_pin 0 vref pg flip_en rst_n fogflip_cosim
 cpg pg 0 1p
 
-.option method=gear
-.tran 10u {stop}
+* xspice devices cut trtol to 1 unless xtrtol says otherwise
+.option method=gear xtrtol=7
+.tran {MAX_STEP:g} {stop:g}
 .control
-save {saves} i(vstore)
+save {saves} i(vstore) i(lflip)
 run
 wrdata {waves} {' '.join(expression for _, expression in PROBES)}
 .endc
 .end
 """
+
+
+def flip_figures(times, columns, cycle):
+    """Timely flips of the given motion cycle and the efficiency of its contact flip (None without one)."""
+    period = 1.0 / FREQUENCY
+    window_start = (cycle - 1.25) * period
+    window_stop = (cycle - 0.25) * period
+    contact = (cycle - 1) * period
+    separated = (cycle - 0.5) * period
+    pulses = figures.flip_pulses(times, columns["inductor"])
+    starts = [start for start, _ in pulses]
+    flips = figures.timely_flips(starts, [contact, separated], window_start, window_stop, FLIP_WINDOW)
+
+    contact_pulses = [pulse for pulse in pulses if contact <= pulse[0] <= contact + FLIP_WINDOW]
+    if not contact_pulses:
+        return flips, None
+    start, end = contact_pulses[0]
+    harvester = [a - b for a, b in zip(columns["ha"], columns["hb"])]
+    return flips, figures.flip_efficiency(times, harvester, start, end + SETTLE)
 
 
 def run(workdir, name, text):
@@ -96,6 +122,10 @@ def main(argv):
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    # ngspice lowers the case of a path in sim_args, so the decks name a link in the run folder
+    link = workdir / "tracker_cosim.vvp"
+    link.unlink(missing_ok=True)
+    link.symlink_to(ROOT / "build" / "logic" / "tracker_cosim.vvp")
     period = 1.0 / FREQUENCY
     window_start = (cycle - 1.25) * period
     window_stop = (cycle - 0.25) * period
@@ -127,21 +157,7 @@ def main(argv):
         sys.stderr.write(f"the reference bridge delivered {charges['ref']} C\n")
         return 1
 
-    times, columns = waves["flip"]
-    starts = figures.edges(times, columns["flip"], STORE / 2)
-    stops = figures.edges(times, columns["flip"], STORE / 2, rising=False)
-    contact = (cycle - 1) * period
-    separated = (cycle - 0.5) * period
-    flips = figures.timely_flips(starts, [contact, separated], window_start, window_stop, FLIP_WINDOW)
-
-    harvester = [a - b for a, b in zip(columns["ha"], columns["hb"])]
-    contact_starts = [time for time in starts if contact <= time <= contact + FLIP_WINDOW]
-    eta = None
-    if contact_starts:
-        start = contact_starts[0]
-        after = [time for time in stops if time > start]
-        if after:
-            eta = figures.flip_efficiency(times, harvester, start, after[0] + 2e-6)
+    flips, eta = flip_figures(*waves["flip"], cycle)
 
     print(f"charge_flip_nc = {charges['flip'] * 1e9:.4g}")
     print(f"charge_ref_nc = {charges['ref'] * 1e9:.4g}")

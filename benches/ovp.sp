@@ -1,7 +1,11 @@
 fogflip overvoltage: unloaded 22 nf store from 5.2 v under full 200 hz drive, five cycles from reset
 
-.include $ROOT/circuits/fogflip.sp
+.include $ROOT/circuits/fogflip_cosim.sp
 .include $ROOT/benches/harvester.sp
+.include $ROOT/benches/reset_state.sp
+
+* icarus tracker, delayed by the maximum step so that its outputs never truncate a step
+.model tracker_vvp d_cosim(simulation="ivlng" delay=10u sim_args=["$ROOT/build/logic/tracker_cosim.vvp"])
 
 xharv ha hb harvester freq=200
 lflip ha lxi 1m
@@ -12,21 +16,23 @@ cpadlx lx 0 5p
 rsnub lx snub 10k
 csnub snub 0 10p
 
-* the store is only the off-chip capacitor, charged to 5.2 v and unloaded
+* the store is only the off-chip capacitor, charged to 5.2 v and unloaded. the operating point
+* holds it there with reset asserted, and reset is released at 4 us
 cstore vstore_pin 0 22n
 .ic v(vstore_pin)=5.2
 
 vref vref_src 0 {vref}
 rref vref_src vref 100k
-ven en_src 0 pwl(0 0 1u {vddl})
+ven en_src 0 {vddl}
 ren en_src flip_en 10k
-vrst rst_src 0 pwl(0 0 10u 0 11u {vddl})
+vrst rst_src 0 pwl(0 0 4u 0 4.1u {vddl})
 rrst rst_src rst_n 10k
 
-xdut ha hb lx vstore_pin 0 vref pg flip_en rst_n fogflip
+xdut ha hb lx vstore_pin 0 vref pg flip_en rst_n fogflip_cosim
 cpg pg 0 1p
 
-.option method=gear
+* xspice devices cut trtol to 1 unless xtrtol says otherwise
+.option method=gear xtrtol=7
 .save v(vstore_pin) v(xdut.xbr.ga) v(xdut.xbr.gb) v(xdut.boot) v(xdut.sw_s) v(xdut.sw_g) v(ha) v(hb) v(lx)
 .control
 tran 10u 25m

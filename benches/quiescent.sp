@@ -2,6 +2,7 @@ fogflip quiescent current from the store, harvester still after one motion cycle
 
 .include $ROOT/circuits/fogflip.sp
 .include $ROOT/benches/harvester.sp
+.include $ROOT/benches/reset_state.sp
 
 * harvester stops at contact after one 200 Hz cycle, off-chip inductor and board parts on lx
 xharv ha hb harvester freq=200 cycles=1
@@ -13,16 +14,17 @@ cpadlx lx 0 5p
 rsnub lx snub 10k
 csnub snub 0 10p
 
-* store held at the corner's voltage through the board
+* store held at the corner's voltage through the board, reset held from the operating point
+* until 4 us
 vstore store 0 {vdd}
 rstore store vstore_pin 1
 cstore vstore_pin 0 22n
 
 vref vref_src 0 {vref}
 rref vref_src vref 100k
-ven en_src 0 pwl(0 0 1u {vddl})
+ven en_src 0 {vddl}
 ren en_src flip_en 10k
-vrst rst_src 0 pwl(0 0 10u 0 11u {vddl})
+vrst rst_src 0 pwl(0 0 4u 0 4.1u {vddl})
 rrst rst_src rst_n 10k
 
 xdut ha hb lx vstore_pin 0 vref pg flip_en rst_n fogflip

@@ -28,6 +28,19 @@ No layout has been drawn, so every figure below comes from the schematic. A row 
 | tracker_cosim_codes, tracker_codes (own rows) | 0 code bits differ | 0, 0 | 0, 0 | 0, 0 | `signoff run`, bench tracker_cosim |
 | gain_typ, function_typ and the other whole-circuit rows | see signoff/pending | no figure | | | benches/gain.py and the decks detect, quiescent, coldstart and ovp |
 
+The driver bench (benches/driver.sp, schematic) runs three copies of the driver with their flip switches and the harvester ringing through the inductor. Its own rows, from `signoff run`:
+
+| Figure | Row's bound | tt | slow_cold | fast_hot |
+|---|---|---|---|---|
+| accepted / refused flips | 2 / 0 | 2 / 0 | 2 / 0 | 2 / 0 |
+| arming / blanking | 15 to 25 µs / 45 to 60 µs | 20.6 / 50.4 µs | 21.9 / 54.8 µs | 19.9 / 47.8 µs |
+| disarm / start / set pulse | | 161 / 106 / 267 ns | 194 / 128 / 323 ns | 129 / 86 / 214 ns |
+| FLIP to switch on | | 6.1 ns | 9.1 ns | 5.3 ns |
+| end-sense window / strobe on to off | | 161 / 593 to 983 ns | 195 / 714 to 1185 ns | 130 / 478 to 793 ns |
+| gate drive / droop over 12.5 µs | at least 3 V / at most 5% | 3.91 V / 3.4% | 3.22 V / 2.9% | 4.26 V / 4.3% |
+| ENDED after the long contact / short separated flip | high / low | 5.00 / 0.00 V | 4.50 / 0.00 V | 5.20 / 0.00 V |
+| largest Vgs / BOOT | 5.5 V / 10.5 V | 4.68 / 8.33 V | 4.02 / 7.08 V | 4.96 / 8.95 V |
+
 The reset operating point of the whole circuit (bench op, schematic) draws 51.7 nA from the store at tt, 42.0 nA at slow_cold and 218 nA at fast_hot. That is a state in reset, not the quiescent current between flips that the iq row asks for.
 
 ## Simulation time
@@ -39,7 +52,12 @@ The whole-circuit benches are slow at transistor level, so their cost is tracked
 | reset operating point of the whole circuit | 5.8 s, 56 Newton iterations | 7.0 s, 77 | 7.4 s, 63 | op deck, operating point alone |
 | 20 µs of the flipping gain deck, tracker as transistors | 140 s | | | gain deck over 20 µs, maximum step 1 µs |
 | the same, tracker in Icarus through d_cosim | 57 s | | | the same, with `.option xtrtol=7` |
-| one 5 ms motion cycle with its two flips | not measured | | | the switch's turn-on stalls the time step (signoff/pending) |
+| one 5 ms motion cycle with its two flips, tracker in Icarus | 420 s | | | gain.py's flipping deck, first cycle from reset; its flips are cut short (signoff/pending) |
+| flip deck, one contact and one separated extremum | 649 s | | | make flip |
+| detection deck, 20 ms at 1 Hz, one seed | 90 s | | | make slow, seed 0 |
+| overvoltage deck, five cycles | 431 s | | | ovp deck through benches/design.toml |
+| cold start to power-good | 42 s | | | make coldstart |
+| driver bench, three lanes over 850 µs | 5.6 min | 6.1 min | 5.6 min | signoff sim, bench driver |
 
 KLU is not used: with `.option klu` the whole circuit's operating point fails into ngspice's transient start (doc/failures/tools-ngspice-klu-op.md).
 
@@ -53,7 +71,7 @@ make test     # the project's own tests (pytest)
 make corners  # signoff run on the configuration
 ```
 
-`make typ`, `make slow` and `make coldstart` run the whole-circuit gain, detection and cold-start benches through benches/design.toml, which holds them until a whole-circuit run fits the time of CI. `.ci/run` builds everything, calls `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending and its own time.
+`make typ`, `make slow`, `make coldstart` and `make flip` run the whole-circuit gain, detection, cold-start and flip benches through benches/design.toml, which holds them until the whole circuit flips and a run fits the time of CI. The gain, detection, overvoltage and cold-start benches use circuits/fogflip_cosim.sp, which make writes from fogflip.sp with the tracker run in Icarus. `make flip-step` reruns the flip deck at a ten times finer step, which takes over an hour, so `make test` leaves it out. `.ci/run` builds everything, calls `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending and its own time.
 
 ## Layout of the repository
 
@@ -69,4 +87,4 @@ make corners  # signoff run on the configuration
 
 ## Status
 
-The blocks exist as transistor circuits and pass their own benches at tt, slow_cold and fast_hot. The driver was rewritten after the review of the first landed circuit. In one run of its bench at tt it closed the switch on the detector edge, held 3.2 to 3.4 V of gate drive over a 12.5 µs contact flip and rang the harvester from -5 V to about +4 V, but ngspice's time step collapses while the switch turns on, so no whole-circuit run with a flip has finished and every whole-circuit row stands in signoff/pending. The real-number model, the layout and the tracker's flow are not built yet.
+The blocks exist as transistor circuits and pass their own benches at tt, slow_cold and fast_hot. The driver was rewritten after the review of the first landed circuit and meets its own rows at every corner in its bench. In the whole circuit the switch now closes once at each extremum, but opens again after 0.2 to 0.3 µs, so the harvester is not yet reversed (doc/failures/whole-circuit-flip-cut-short.md) and every whole-circuit row stands in signoff/pending. The real-number model, the layout and the tracker's flow are not built yet.
