@@ -24,6 +24,8 @@ No layout has been drawn, so every figure below comes from the schematic. A row 
 | ldo_stability | at least 45 deg | 73.6 deg | 50.4 deg | 90.7 deg | `signoff run`, bench loops |
 | startup | ready = 1 | 1 | 1 | 1 | `signoff run`, bench startup (bias, LDO and both detectors) |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | 0, 0 | | | `signoff run`, bench logic (RTL and synthesised netlist in Icarus) |
+| iq | at most 100 nA | 49.9 nA | | | `signoff run`, bench quiescent (tracker as transistors, harvester still after one cycle) |
+| iq_stretch | at most 50 nA | 49.9 nA | | | the same |
 | reset_op (own row) | no transient start | 0 | 0 | 0 | `signoff run`, bench op |
 | tracker_cosim_codes, tracker_codes (own rows) | 0 code bits differ | 0, 0 | 0, 0 | 0, 0 | `signoff run`, bench tracker_cosim |
 | gain_typ, function_typ and the other whole-circuit rows | see signoff/pending | no figure | | | benches/gain.py and the decks detect, quiescent, coldstart and ovp |
@@ -55,6 +57,7 @@ The whole-circuit benches are slow at transistor level, so their cost is tracked
 | one 5 ms motion cycle with its two flips, tracker in Icarus | 420 s | | | gain.py's flipping deck, first cycle from reset; its flips are cut short (signoff/pending) |
 | flip deck, one contact and one separated extremum | 649 s | | | make flip |
 | detection deck, 20 ms at 1 Hz, one seed | 90 s | | | make slow, seed 0 |
+| quiescent deck, 40 ms, tracker as transistors | 10.1 min | | | signoff sim, bench quiescent |
 | overvoltage deck, five cycles | 431 s | | | ovp deck through benches/design.toml |
 | cold start to power-good | 42 s | | | make coldstart |
 | driver bench, three lanes over 850 µs | 5.6 min | 6.1 min | 5.6 min | signoff sim, bench driver |
