@@ -54,8 +54,8 @@ The whole-circuit benches are slow at transistor level, so their cost is tracked
 | reset operating point of the whole circuit | 5.8 s, 56 Newton iterations | 7.0 s, 77 | 7.4 s, 63 | op deck, operating point alone |
 | 20 µs of the flipping gain deck, tracker as transistors | 140 s | | | gain deck over 20 µs, maximum step 1 µs |
 | the same, tracker in Icarus through d_cosim | 57 s | | | the same, with `.option xtrtol=7` |
-| one 5 ms motion cycle with its two flips, tracker in Icarus | 420 s | | | gain.py's flipping deck, first cycle from reset; its flips are cut short (signoff/pending) |
-| flip deck, one contact and one separated extremum | 649 s | | | make flip |
+| one 5 ms motion cycle with its two flips, tracker in Icarus | 420 s | | | gain.py's flipping deck, first cycle from reset, with an earlier driver whose flips were cut short |
+| flip deck, one contact and one separated extremum | 506 s | | | make flip |
 | detection deck, 20 ms at 1 Hz, one seed | 90 s | | | make slow, seed 0 |
 | quiescent deck, 40 ms, tracker as transistors | 10.1 min | | | signoff sim, bench quiescent |
 | overvoltage deck, five cycles | 431 s | | | ovp deck through benches/design.toml |
@@ -90,4 +90,4 @@ make corners  # signoff run on the configuration
 
 ## Status
 
-The blocks exist as transistor circuits and pass their own benches at tt, slow_cold and fast_hot. The driver was rewritten after the review of the first landed circuit and meets its own rows at every corner in its bench. In the whole circuit the switch now closes once at each extremum, but opens again after 0.2 to 0.3 µs, so the harvester is not yet reversed (doc/failures/whole-circuit-flip-cut-short.md) and every whole-circuit row stands in signoff/pending. The real-number model, the layout and the tracker's flow are not built yet.
+The blocks exist as transistor circuits and pass their own benches at tt, slow_cold and fast_hot. The driver was rewritten after the review of the first landed circuit and meets its own rows at every corner in its bench. In the flip deck at tt the whole circuit now completes a contact flip with an efficiency of 0.8515, but the separated flip holds the switch past its half period, so the harvester rings back (doc/failures/whole-circuit-flip-cut-short.md), and every whole-circuit row but the quiescent current stands in signoff/pending. The real-number model, the layout and the tracker's flow are not built yet.
