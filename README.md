@@ -74,7 +74,7 @@ make test     # the project's own tests (pytest)
 make corners  # signoff run on the configuration
 ```
 
-`make typ`, `make slow`, `make coldstart` and `make flip` run the whole-circuit gain, detection, cold-start and flip benches through benches/design.toml, which holds them until the whole circuit flips and a run fits the time of CI. The gain, detection, overvoltage and cold-start benches use circuits/fogflip_cosim.sp, which make writes from fogflip.sp with the tracker run in Icarus. `make flip-step` reruns the flip deck at a ten times finer step, which takes over an hour, so `make test` leaves it out. `.ci/run` builds everything, calls `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending and its own time.
+`make typ`, `make slow`, `make coldstart` and `make flip` run the whole-circuit gain, detection, cold-start and flip benches through benches/design.toml, which holds them until the whole circuit flips and a run fits the time of CI. The gain, detection, overvoltage and cold-start benches use circuits/fogflip_cosim.sp, which make writes from fogflip.sp with the tracker run in Icarus. `make flip-step` reruns the flip deck at a ten times finer step, which takes over an hour, so `make test` leaves it out. `.ci/run` builds everything, calls `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending and its own time. On a clean clone on this 8-core machine it took 639 s, most of it the quiescent bench at tt (about 10 minutes) running beside the driver bench at three corners (about 6 minutes each).
 
 ## Layout of the repository
 
