@@ -40,7 +40,7 @@ slow: all
 	signoff sim $(DESIGN) detect --corner tt
 
 coldstart: all
-	signoff sim $(DESIGN) coldstart --corner tt
+	signoff sim $(CONFIG) coldstart --corner tt
 
 flip: all
 	signoff sim $(DESIGN) flip --corner tt

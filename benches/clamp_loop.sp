@@ -32,7 +32,7 @@ xokn bias_ok_n BIAS_OK 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=2 ad=0.24 as=0.
 vref_source VREF_SOURCE 0 {vref}
 rref VREF_SOURCE VREF 100k
 
-xsup VSTORE 0 VREF IB_SUP PG CLAMPING supervisor
+xsup VSTORE 0 VREF IB_SUP VSTORE PG CLAMPING supervisor
 cpg PG 0 10f
 cclamping CLAMPING 0 10f
 

@@ -32,9 +32,9 @@ xnone_bottom REF_NONE REF_NONE MID_NONE STORE_NONE sky130_fd_pr__pfet_g5v0d10v5 
 xnone_out_top OUT_NONE MID_NONE STORE_NONE STORE_NONE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnone_out_bottom IB_NONE REF_NONE OUT_NONE STORE_NONE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-xon STORE_ON 0 VREF IB_ON PG_ON CLAMPING_ON supervisor
-xlate STORE_LATE 0 VREF IB_LATE PG_LATE CLAMPING_LATE supervisor
-xnone STORE_NONE 0 VREF IB_NONE PG_NONE CLAMPING_NONE supervisor
+xon STORE_ON 0 VREF IB_ON STORE_ON PG_ON CLAMPING_ON supervisor
+xlate STORE_LATE 0 VREF IB_LATE STORE_LATE PG_LATE CLAMPING_LATE supervisor
+xnone STORE_NONE 0 VREF IB_NONE STORE_NONE PG_NONE CLAMPING_NONE supervisor
 
 * loads: the next logic input on each output
 cpg_on PG_ON 0 10f

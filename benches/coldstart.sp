@@ -29,8 +29,8 @@ rrst rst_src rst_n 10k
 xdut ha hb lx vstore_pin 0 vref pg flip_en rst_n fogflip_cosim
 cpg pg 0 1p
 
-* xspice devices cut trtol to 1 unless xtrtol says otherwise
-.option method=gear xtrtol=7
+* a tight charge tolerance, so that no latch changes state inside one long step
+.option method=gear chgtol=1e-16 trtol=1
 .save v(vstore_pin) v(pg) i(lflip) v(xdut.vddl_ok) v(xdut.vddl)
 .control
 * the run stops once power-good is high, which needs the store above 4.5 v

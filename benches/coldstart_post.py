@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Figures of the cold-start bench: time to power-good, the switch current before VDDL_OK and
-the flips on the way."""
+"""Figures of the cold-start bench: time to power-good, VDDL when it rises, the switch current
+before VDDL_OK and the flips on the way."""
 import os
 import pathlib
 import sys
@@ -29,6 +29,22 @@ def started_flips(times, current):
     return len(pulses) + (0 if joined else 1)
 
 
+def rail_good_time(times, good, store):
+    """Time from which VDDL_OK stays above half the store up to the end of the trace.
+
+    The last rising crossing is taken, so a flicker of the unpowered output near an empty store
+    does not end the window early.
+    """
+    figures.check_trace(times, good, store)
+    margin = [value - supply / 2 for value, supply in zip(good, store)]
+    if margin[-1] <= 0:
+        raise ValueError("VDDL_OK is not asserted at the end of the trace")
+    rising = figures.edges(times, margin, 0.0)
+    if not rising:
+        raise ValueError("VDDL_OK is asserted from the first sample")
+    return rising[-1]
+
+
 def main():
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     times, columns = figures.read_columns(
@@ -36,15 +52,16 @@ def main():
     )
     print(f"vddl_max_v = {max(columns['vddl']):.3f}")
     print(f"flips = {started_flips(times, columns['inductor'])}")
-    ok_edges = figures.edges(times, [o - s / 2 for o, s in zip(columns["ok"], columns["store"])], 0.0)
-    if not ok_edges:
-        sys.stderr.write("VDDL_OK never rose, so the switch current before it is not measured\n")
+    try:
+        ok_time = rail_good_time(times, columns["ok"], columns["store"])
+    except ValueError as error:
+        sys.stderr.write(f"{error}, so the switch current before it is not measured\n")
         return 1
-    ok_time = ok_edges[0]
     before = [abs(i) for t, i in zip(times, columns["inductor"]) if t < ok_time]
     print(f"switch_peak_before_ok_ma = {max(before) * 1e3:.4f}")
     pg = figures.power_good_time(times, columns["pg"], columns["store"], STORE_MIN)
     print(f"t_pg_ms = {pg * 1e3:.3f}")
+    print(f"vddl_at_pg_v = {figures.interpolate(times, columns['vddl'], pg):.3f}")
     return 0
 
 

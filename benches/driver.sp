@@ -51,7 +51,7 @@ ven_c en_c_src 0 {vdd}
 ren_c en_c_src en_c 5k
 vcl_c cl_c_src 0 0
 rcl_c cl_c_src cl_c 5k
-xdrv_c vs 0 ib_c fa_c fb_c en_c cl_c ok dn_c lx_c swg_c sws_c boot_c flip_c flipb_c start_c side_c ended_c strobe_c driver
+xdrv_c vs 0 ib_c fa_c fb_c en_c cl_c ok ok dn_c lx_c swg_c sws_c boot_c flip_c flipb_c start_c side_c ended_c strobe_c driver
 
 * lane s: separated flip of 1.5 us, shorter than the 2.1 us half period, with hb starting low
 xbs ha_s hb_s lx_s board HA0={vdd} HB0=0 CH=0.45n
@@ -66,7 +66,7 @@ ven_s en_s_src 0 {vdd}
 ren_s en_s_src en_s 5k
 vcl_s cl_s_src 0 0
 rcl_s cl_s_src cl_s 5k
-xdrv_s vs 0 ib_s fa_s fb_s en_s cl_s ok dn_s lx_s swg_s sws_s boot_s flip_s flipb_s start_s side_s ended_s strobe_s driver
+xdrv_s vs 0 ib_s fa_s fb_s en_s cl_s ok ok dn_s lx_s swg_s sws_s boot_s flip_s flipb_s start_s side_s ended_s strobe_s driver
 
 * lane r: flips accepted at 300 us and 760 us; refused edges at 110 us (not yet armed after reset),
 * 330 us (blanked), 450 us (clamping), 650 us (flip enable low) and 810 us (low for only 10 us)
@@ -85,7 +85,7 @@ ven_r en_r_src 0 pwl(0 {vdd} 630u {vdd} 630.005u 0 680u 0 680.005u {vdd})
 ren_r en_r_src en_r 5k
 vcl_r cl_r_src 0 pwl(0 0 430u 0 430.005u {vdd} 480u {vdd} 480.005u 0)
 rcl_r cl_r_src cl_r 5k
-xdrv_r vs 0 ib_r fa_r fb_r en_r cl_r ok dn_r lx_r swg_r sws_r boot_r flip_r flipb_r start_r side_r ended_r strobe_r driver
+xdrv_r vs 0 ib_r fa_r fb_r en_r cl_r ok ok dn_r lx_r swg_r sws_r boot_r flip_r flipb_r start_r side_r ended_r strobe_r driver
 
 * loads: the level shifters down to the logic rail, and the bridge's gate control on flip
 vddl vddl_src 0 {vddl}
@@ -120,17 +120,18 @@ cfb_r flipb_r 0 30f
 * solver can settle them in the wrong state. both are tightened so the step follows every gate
 .option method=gear chgtol=1e-16 trtol=1
 .control
-save v(vs) v(ok) v(flip_c) v(start_c) v(strobe_c) v(ended_c) v(swg_c) v(sws_c) v(boot_c) v(lx_c)
-+ v(ha_c) v(hb_c) v(fa_c) v(xdrv_c.setp) v(xdrv_c.twin) v(xdrv_c.armreq_a) v(xdrv_c.armin_a)
-+ v(xdrv_c.blankb) v(xdrv_c.fired_a) v(xdrv_c.q) v(xdrv_c.qb) v(xdrv_c.vpass)
-+ v(flip_s) v(strobe_s) v(ended_s) v(swg_s) v(sws_s) v(boot_s) v(xdrv_s.q) v(xdrv_s.qb) v(lx_s)
-+ v(ha_s) v(hb_s) v(xdrv_s.vpass)
-+ v(flip_r) v(swg_r) v(sws_r) v(side_r)
+save v(flip_c) v(start_c) v(strobe_c) v(ended_c) v(swg_c) v(sws_c) v(boot_c) v(lx_c)
++ v(fa_c) v(xdrv_c.setp) v(xdrv_c.twin) v(xdrv_c.armreq_a) v(xdrv_c.armin_a)
++ v(xdrv_c.blankb) v(xdrv_c.fire_da) v(xdrv_c.fired_a) v(xdrv_c.q) v(xdrv_c.qb) v(xdrv_c.vpass)
++ v(flip_s) v(ended_s) v(swg_s) v(sws_s) v(boot_s) v(xdrv_s.q) v(xdrv_s.qb) v(lx_s)
++ v(xdrv_s.vpass)
++ v(swg_r) v(sws_r)
 tran 500n 850u
 
 * sequencer timers, lane c
 meas tran t_arm trig v(xdrv_c.armin_a) val={vdd/2} rise=1 targ v(xdrv_c.armreq_a) val={vdd/2} rise=1
-meas tran t_fired trig v(fa_c) val={vdd/2} rise=1 targ v(xdrv_c.fired_a) val={vdd/2} rise=1
+meas tran t_deglitch trig v(fa_c) val={vdd/2} rise=1 targ v(xdrv_c.fire_da) val={vdd/2} rise=1
+meas tran t_fired trig v(xdrv_c.fire_da) val={vdd/2} rise=1 targ v(xdrv_c.fired_a) val={vdd/2} rise=1
 meas tran t_flip_delay trig v(fa_c) val={vdd/2} rise=1 targ v(flip_c) val={vdd/2} rise=1
 meas tran t_start trig v(flip_c) val={vdd/2} rise=1 targ v(start_c) val={vdd/2} rise=1
 meas tran t_set trig v(xdrv_c.setp) val={vdd/2} rise=1 targ v(xdrv_c.setp) val={vdd/2} fall=1
@@ -232,6 +233,7 @@ end
 
 let t_arm_us = t_arm * 1e6
 let t_blank_us = t_blank * 1e6
+let t_deglitch_ns = t_deglitch * 1e9
 let t_fired_ns = t_fired * 1e9
 let t_flip_delay_ns = t_flip_delay * 1e9
 let t_start_ns = t_start * 1e9
@@ -244,6 +246,7 @@ let t_switch_on_ns = t_switch_on * 1e9
 let flip_width_us = (t_done_c - t_flip_c) * 1e6
 echo "arm_us = $&t_arm_us"
 echo "blank_us = $&t_blank_us"
+echo "deglitch_ns = $&t_deglitch_ns"
 echo "disarm_ns = $&t_fired_ns"
 echo "fire_to_flip_ns = $&t_flip_delay_ns"
 echo "start_ns = $&t_start_ns"

@@ -53,7 +53,8 @@ rrst rst_src rst_n 10k
 xdut ha hb lx vstore_pin 0 vref pg flip_en rst_n fogflip
 cpg pg 0 1p
 
-.option method=gear
+* a tight charge tolerance, so that no latch changes state inside one long step
+.option method=gear chgtol=1e-16 trtol=1
 .tran {max_step} {stop_time}
 .save v(ha) v(hb) v(lx) i(lflip) v(xdut.boot) v(xdut.sw_s) v(xdut.sw_g) v(xdut.vddl)
 + v(xdut.ca0) v(xdut.ca1) v(xdut.ca2) v(xdut.ca3) v(xdut.ca4) v(xdut.ca5)

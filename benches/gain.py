@@ -20,7 +20,7 @@ FREQUENCY = 200.0
 CYCLE = 8
 STORE = 5.0
 FLIP_WINDOW = 200e-6
-MAX_STEP = 200e-9
+MAX_STEP = 2e-6
 SETTLE = 1e-6
 
 # node: (deck expression, what it is)
@@ -78,8 +78,8 @@ rrst rst_src rst_n 10k
 xdut ha hb lx vstore_pin 0 vref pg flip_en rst_n fogflip_cosim
 cpg pg 0 1p
 
-* xspice devices cut trtol to 1 unless xtrtol says otherwise
-.option method=gear xtrtol=7
+* a tight charge tolerance, so that no latch changes state inside one long step
+.option method=gear chgtol=1e-16 trtol=1
 .tran {MAX_STEP:g} {stop:g}
 .control
 save {saves} i(vstore) i(lflip)

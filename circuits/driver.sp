@@ -70,33 +70,38 @@ xi2 xb OUT VDD VSS drv_inv
 cwx x VSS 2f
 .ends drv_rc
 
-.subckt driver VSTORE VSS IB FIRE_A FIRE_B FLIPEN CLAMPING VDDL_OK DONE LX SW_G SW_S BOOT FLIP FLIPB START SIDE ENDED STROBE
+.subckt driver VSTORE VSS IB FIRE_A FIRE_B FLIPEN CLAMPING VDDL_OK RST_N DONE LX SW_G SW_S BOOT FLIP FLIPB START SIDE ENDED STROBE
 
 * 5 nA reference for the long timers; 1 pF holds it against the kick of a starting sink
 xnb IB IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcnb IB VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* reset until the logic rail is good
-xir0 VDDL_OK rst VSTORE VSS drv_inv
+* reset until the logic rail is good and rst_n is released, as the tracker is
+xir0 VDDL_OK RST_N rst VSTORE VSS drv_nand2
 xir1 rst rstn VSTORE VSS drv_inv
 
+* detector deglitch: an edge counts once it has held for 0.5 us, so a glitch on fire from a leg
+* that the other leg or the switch drags is dropped
+xdga FIRE_A fire_da VSTORE VSS drv_rc r=780 c=22
+xdgb FIRE_B fire_db VSTORE VSS drv_rc r=780 c=22
+
 * arming: a side is armed once its detector has been low for 20 us out of reset
-xaia FIRE_A rst armin_a VSTORE VSS drv_nor2
-xaib FIRE_B rst armin_b VSTORE VSS drv_nor2
+xaia fire_da rst armin_a VSTORE VSS drv_nor2
+xaib fire_db rst armin_b VSTORE VSS drv_nor2
 xtaa armin_a armreq_a VSTORE VSS IB drv_dlyr k=1.35 cw=4.2 cl=4.2
 xtab armin_b armreq_b VSTORE VSS IB drv_dlyr k=1.35 cw=4.2 cl=4.2
 
 * a detector edge disarms its side 150 ns later, flip or not, so a refused edge is dropped
-xtfa FIRE_A fired_a VSTORE VSS drv_rc r=440 c=16
-xtfb FIRE_B fired_b VSTORE VSS drv_rc r=440 c=16
+xtfa fire_da fired_a VSTORE VSS drv_rc r=440 c=16
+xtfb fire_db fired_b VSTORE VSS drv_rc r=440 c=16
 xala fired_a rst arm_a_n arm_a VSTORE VSS drv_nor3
 xalb armreq_a arm_a arm_a_n VSTORE VSS drv_nor2
 xbla fired_b rst arm_b_n arm_b VSTORE VSS drv_nor3
 xblb armreq_b arm_b arm_b_n VSTORE VSS drv_nor2
 
 * trigger pulse: an armed side's detector edge, until it disarms
-xtra FIRE_A arm_a trig_a_n VSTORE VSS drv_nand2
-xtrb FIRE_B arm_b trig_b_n VSTORE VSS drv_nand2
+xtra fire_da arm_a trig_a_n VSTORE VSS drv_nand2
+xtrb fire_db arm_b trig_b_n VSTORE VSS drv_nand2
 xtrg trig_a_n trig_b_n trig VSTORE VSS drv_nand2
 
 * blanking: 50 us from the fall of flip, and from reset release

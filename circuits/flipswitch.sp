@@ -16,10 +16,10 @@ xdnw VSS VSTORE sky130_fd_pr__model__parasitic__diode_ps2dn area=2400 perim=200
 * gate drive droop less than 5% over a 12 us flip, with the low resistor corner at 70 C
 xrgs SW_G SW_S SW_S sky130_fd_pr__res_high_po w=0.35 l=10000
 
-* clamp diodes take the inductor current left at switch-off, up to about 10 mA.
-* the upper one is the drain junction of an off pmos, because the kit's pd2nw_11v0 diode
-* stops ngspice's transient once it conducts
-xdlo VSS LX sky130_fd_pr__diode_pw2nd_11v0 area=100 perim=40
+* clamp diodes take the inductor current left at switch-off, up to about 10 mA. both are drain
+* junctions of off devices, because the kit's pd2nw_11v0 diode stops ngspice's transient once it
+* conducts and its pw2nd_11v0 diode stalls the step under tight tolerances
+xdlo LX VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=100 as=11.6 pd=40 ps=22
 xdhi LX VSTORE VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=100 as=11.6 pd=40 ps=22
 
 * dummy drain on ha matches the switch drain that hb carries

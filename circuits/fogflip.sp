@@ -4,7 +4,7 @@
 * references and supplies
 xbias VSTORE VSS ib_deta ib_detb ib_ldo ib_sup ib_drv ib_dly vb_ls bias_ok bias
 xldo VSTORE VSS VREF ib_ldo bias_ok vddl vddl_ok ldo
-xsup VSTORE VSS VREF ib_sup PG clamping supervisor
+xsup VSTORE VSS VREF ib_sup vddl_ok PG clamping supervisor
 
 * power path
 xbr HA HB VSTORE VSS vb_ls flip flipb bridge
@@ -13,22 +13,13 @@ xsw LX HB HA sw_g sw_s VSTORE VSS flipswitch
 * flip control
 xdeta HA VSTORE VSS vddl ib_deta fire_a detector
 xdetb HB VSTORE VSS vddl ib_detb fire_b detector
-xdrv VSTORE VSS ib_drv fire_a fire_b flipen_h clamping run done_h LX sw_g sw_s boot flip flipb start side ended strobe driver
+xdrv VSTORE VSS ib_drv fire_a fire_b flipen_h clamping vddl_ok rst_n_h done_h LX sw_g sw_s boot flip flipb start side ended strobe driver
 xdly vddl VSS ib_dly start_l side_l ca0 ca1 ca2 ca3 ca4 ca5 cb0 cb1 cb2 cb3 cb4 cb5 done delayline
 xtrk strobe_l rst_n_l vddl_ok_l side_l ended_l ca0 ca1 ca2 ca3 ca4 ca5 cb0 cb1 cb2 cb3 cb4 cb5 vddl VSS tracker
 
-* the sequencer runs once the logic rail is good and rst_n is high, so that rst_n clears its
-* latches as it clears the tracker
-xlsrs_h RST_N rst_n_h vddl VSTORE VSS ls_up
-xrunp1 run_n vddl_ok VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrunp2 run_n rst_n_h VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrunn1 run_n vddl_ok run_s VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xrunn2 run_s rst_n_h VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xrunp run run_n VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrunn run run_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
 * level shifts
 xlsen FLIP_EN flipen_h vddl VSTORE VSS ls_up
+xlsrs_h RST_N rst_n_h vddl VSTORE VSS ls_up
 xlsdn done done_h vddl VSTORE VSS ls_up
 xlsst start start_l vddl VSS ls_dn
 xlssd side side_l vddl VSS ls_dn
@@ -43,5 +34,5 @@ cwstart start_l VSS 20f
 cwside side_l VSS 20f
 cwdone done VSS 20f
 cwstb strobe_l VSS 20f
-cwrun run VSS 20f
+cwrst rst_n_h VSS 20f
 .ends fogflip

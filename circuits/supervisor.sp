@@ -1,5 +1,5 @@
 * supervisor: store dividers, power-good comparator, shunt clamp
-.subckt supervisor VSTORE VSS VREF IB_SUP PG CLAMPING
+.subckt supervisor VSTORE VSS VREF IB_SUP VDDL_OK PG CLAMPING
 
 * bias in: 5 nA into the diode, 1 nA per unit mirror
 xnbd IB_SUP IB_SUP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.45 pd=10.6 ps=10.6
@@ -132,10 +132,14 @@ xsn1 sense_n shunt_sense sense_ln VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.
 xsn2 sense_ln IB_SUP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=8 ad=1.45 as=1.45 pd=10.6 ps=10.6
 
 * power-good output, held low until the bias is present
+* vddl_ok gates it too, because from an empty store the ldo brings vddl up milliseconds after the
+* store has passed 4.7 v
 xn1a pg_n good VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn1b pg_n bias_ok VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1e pg_n VDDL_OK VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn1c pg_n good pg_stack VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xn1d pg_stack bias_ok VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1d pg_stack bias_ok pg_rail VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xn1f pg_rail VDDL_OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xi2p PG pg_n VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xi2n PG pg_n VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -158,6 +162,7 @@ cw_shunt_gate shunt_gate VSS 5f
 cw_amp_tail amp_tail VSS 3f
 cw_follow follow VSS 3f
 cw_pg PG VSS 30f
+cw_vddl_ok VDDL_OK VSS 20f
 cw_clamping CLAMPING VSS 30f
 cw_vref VREF VSS 30f
 cw_ib_sup IB_SUP VSS 20f
