@@ -31,7 +31,7 @@ circuits/fogflip_cosim.sp: circuits/fogflip.sp
 	mv $@.tmp $@
 
 typ: all
-	signoff sim $(DESIGN) gain --corner tt
+	signoff sim $(CONFIG) gain --corner tt
 
 corners: all
 	signoff run $(CONFIG)

@@ -2,11 +2,14 @@ fogflip cold start from an empty, unloaded 22 nf store under 200 hz drive
 
 .include $ROOT/circuits/fogflip_cosim.sp
 .include $ROOT/benches/harvester.sp
+.include $ROOT/benches/pacing.sp
 
 * icarus tracker, delayed by the maximum step so that its outputs never truncate a step
 .model tracker_vvp d_cosim(simulation="ivlng" delay=10u sim_args=["$ROOT/build/logic/tracker_cosim.vvp"])
 
 xharv ha hb harvester freq=200
+xpace_a ha pacer
+xpace_b hb pacer
 lflip ha lxi 1m
 rflip lxi lx 20
 cwind ha lx 5p

@@ -2,6 +2,7 @@ fogflip flips at one contact and one separated extremum of 200 hz motion, from t
 
 .include $ROOT/circuits/fogflip.sp
 .include $ROOT/benches/harvester.sp
+.include $ROOT/benches/pacing.sp
 .include $ROOT/benches/reset_state.sp
 
 * The tracker stays in transistors here. Icarus is not started again after the reset between the
@@ -26,6 +27,8 @@ fogflip flips at one contact and one separated extremum of 200 hz motion, from t
 .param ha0={-0.5 + side * (vdd + 0.8)}
 .param hb0={vdd + 0.3 - side * (vdd + 0.8)}
 xharv ha hb harvester freq=200 delay={extremum - (1 - side / 2) / 200}
+xpace_a ha pacer
+xpace_b hb pacer
 .ic v(ha)={ha0} v(hb)={hb0} v(lx)={ha0} v(xharv.mid)={ha0 - xplate}
 
 * off-chip inductor, its winding capacitance and a board snubber on lx

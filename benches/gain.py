@@ -48,12 +48,15 @@ def deck(header, netlist, flip_enable, stop, waves):
 .include {netlist}
 .include {ROOT}/benches/harvester.sp
 .include {ROOT}/benches/reset_state.sp
+.include {ROOT}/benches/pacing.sp
 
 * icarus tracker, delayed by the maximum step so that its outputs never truncate a step
 .model tracker_vvp d_cosim(simulation="ivlng" delay={MAX_STEP:g} sim_args=["./tracker_cosim.vvp"])
 
 * harvester at rest at contact, off-chip inductor with its winding capacitance and a board snubber
 xharv ha hb harvester freq={FREQUENCY}
+xpace_a ha pacer
+xpace_b hb pacer
 lflip ha lxi 1m
 rflip lxi lx 20
 cwind ha lx 5p

@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - The common-mode step of SW_S at switch closure couples into the floating latch through the shifters and can reset it, and the mirror step after a separated flip can set it.
      - serious
      - The latch is set by a pulse and held reset by a static cascoded pull-down whenever FLIP is low, so it is set-dominant during the set pulse and reset-dominant after it.
-     - driver bench with the full common-mode step in both directions is pending (r3-driver-step); gain bench, flips and eta_contact
+     - driver bench (benches/driver.sp) with the full common-mode step in both directions, rows driver_contact_flip, driver_separated_flip and driver_mirror_step at tt, slow_cold and fast_hot; gain bench, flips and eta_contact
    * - R4
      - The conducting top PMOS sees its gate on the opposite leg, below ground, so its gate-source voltage exceeds 5.5 V with the store on the clamp.
      - serious
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - Below about 1.3 V of store the switch gate is undefined and the switch can load the harvester.
      - serious
      - SW_G is tied to SW_S by a kit poly resistor, the floating latch is held reset while FLIP is low and the sequencer is held reset until VDDL_OK.
-     - coldstart bench, t_pg_ms and switch_peak_before_ok_ma
+     - coldstart bench, rows pg_time and coldstart_switch_before_ok at tt, slow_cold and fast_hot; power-good also waits for VDDL_OK (row vddl_at_pg)
    * - R9
      - On a 10 µs store ramp the LDO cannot hold the pass gate, so VDDL follows the store above 1.95 V.
      - serious
@@ -111,27 +111,27 @@ The landed blocks were read as netlists and the flip path was simulated in short
      - The 190 kohm keeper from SW_G to SW_S drained the bootstrap with a 4 µs time constant, so the switch opened mid-ring.
      - serious
      - A 10 Mohm kit resistor against a 30 pF bootstrap, and the gate driver's own pull-down holds the gate off whenever the driver is powered.
-     - driver bench (benches/driver.sp), drive_droop_pct over a 12.5 µs flip; the bench is not in the sign-off configuration yet (r3-driver-step)
+     - driver bench, rows driver_drive and driver_droop over a 12.5 µs flip at tt, slow_cold and fast_hot
    * - F2
      - The current-starved timers lost their charge to the sink's drain node and ran 5 to 15 times short.
      - serious
      - Timers up to 1 µs are RC delays through kit poly resistors into MIM capacitors; the 20 µs and 50 µs timers keep starved sinks with timing capacitors ten times the switched node.
-     - driver bench, every timer's delay (r3-driver-step)
+     - driver bench, rows driver_arm, driver_blank and driver_deglitch, and every short timer's delay printed, at tt, slow_cold and fast_hot
    * - F3
      - A refused detector edge stayed pending and fired when the refusal ended.
      - serious
      - An edge disarms its side 150 ns later whether or not the flip was accepted.
-     - driver bench lane r, refused_flips for edges while blanked, clamping, with FLIP_EN low, and not yet armed (r3-driver-step)
+     - driver bench lane r, row driver_refused for edges while blanked, clamping, with FLIP_EN low, and not yet armed
    * - F4
      - The gate driver's PMOS saw 5.42 V, from a 4.71 V bootstrap and a set pull-down that dragged its gate below SW_S.
      - serious
      - Three diode drops charge the bootstrap (3.7 V at a 5.0 V store), and long set and reset pull-downs lose against the latch NMOS, which hold each latch node near SW_S.
-     - driver bench, vgs_max_v and undershoot_max_v (r3-driver-step)
+     - driver bench, row driver_vgs and undershoot_max_v
    * - F5
      - The timers followed the supply at power-up, so a side could be armed at reset release.
      - serious
      - Arming and blanking are held idle while the logic rail is not good or RST_N is low, and blanking lasts 50 µs from reset release.
-     - driver bench lane r, the edge 10 µs after reset release (r3-driver-step)
+     - driver bench lane r, the edge 10 µs after reset release, row driver_refused
    * - F6
      - The whole circuit had no operating point and fell back to a transient start.
      - serious
@@ -141,7 +141,7 @@ The landed blocks were read as netlists and the flip path was simulated in short
      - The whole circuit was too slow for sign-off.
      - serious
      - The tracker runs in Icarus through d_cosim in the long benches, 2.4 times faster per simulated microsecond at tt. KLU is not used, because it breaks the operating point.
-     - tracker_cosim bench, rows tracker_cosim_codes and tracker_codes; the README's timing table; the gain bench is pending
+     - tracker_cosim bench, rows tracker_cosim_codes and tracker_codes; the gain bench in the sign-off configuration at three corners (2 µs maximum step with step pacing near the detector thresholds, doc/failures/tools-ngspice-latch-jumps.md); the README's timing table
    * - F8
      - Flips were counted from FLIP, not from the switch.
      - serious
@@ -166,9 +166,9 @@ The landed blocks were read as netlists and the flip path was simulated in short
      - Blanking ran 58 to 64 µs, because the large sinks of the short timers kicked the shared bias node.
      - minor
      - The short timers no longer use the bias node, which carries 1 pF.
-     - driver bench, blank_us (r3-driver-step)
+     - driver bench, row driver_blank
    * - F13
      - HA reached 6.43 V and LX 5.90 V in the reset-release flip.
      - minor
      - The flip at reset release is gone with F5.
-     - largest leg voltages of the whole-circuit benches, pending with them
+     - gain bench, leg_max_v and leg_min_v at tt, slow_cold and fast_hot; overvoltage bench (pending)

@@ -196,6 +196,28 @@ def detection_drop(times, harvester_voltage, inductor_current, reversal, level=1
     )
 
 
+def unprompted(events, causes, lag, lead=0.0):
+    """Events that no cause precedes by at most lag seconds, or follows by at most lead."""
+    if lag < 0 or lead < 0:
+        raise ValueError("lag and lead must not be negative")
+    return [event for event in events if not any(cause - lead <= event <= cause + lag for cause in causes)]
+
+
+def code_changes(times, bits, threshold):
+    """Times at which the binary code read from the bit traces (least significant first) changes."""
+    if not bits:
+        raise ValueError("no bit traces")
+    check_trace(times, *bits)
+    found = []
+    previous = None
+    for index, time in enumerate(times):
+        code = sum(1 << position for position, bit in enumerate(bits) if bit[index] > threshold)
+        if previous is not None and code != previous:
+            found.append(time)
+        previous = code
+    return found
+
+
 def power_good_time(times, power_good, store, store_min):
     """First time power-good is above half the store while the store is at store_min or more."""
     check_trace(times, power_good, store)

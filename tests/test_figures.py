@@ -128,6 +128,30 @@ def test_detection_drop_ignores_current_before_the_reversal():
     assert figures.detection_drop(times, voltage, current, 1e-3) == pytest.approx(0.1, abs=0.011)
 
 
+def test_unprompted_keeps_events_without_a_recent_cause():
+    causes = [1.0, 5.0]
+    assert figures.unprompted([1.05, 3.0, 5.2], causes, 0.1) == [3.0, 5.2]
+    # an event just before its cause counts only within the lead
+    assert figures.unprompted([0.99], causes, 0.1) == [0.99]
+    assert figures.unprompted([0.99], causes, 0.1, lead=0.02) == []
+    assert figures.unprompted([1.05], [], 0.1) == [1.05]
+    with pytest.raises(ValueError):
+        figures.unprompted([1.0], causes, -0.1)
+
+
+def test_code_changes_reads_the_bits_least_significant_first():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    low = [0.0, 1.8, 1.8, 0.0, 0.0]
+    high = [0.0, 0.0, 1.8, 1.8, 1.8]
+    # codes 0, 1, 3, 2, 2
+    assert figures.code_changes(times, [low, high], 0.9) == [1.0, 2.0, 3.0]
+    assert figures.code_changes(times, [low], 0.9) == [1.0, 3.0]
+    with pytest.raises(ValueError):
+        figures.code_changes(times, [], 0.9)
+    with pytest.raises(ValueError):
+        figures.code_changes(times, [low, high[:3]], 0.9)
+
+
 def test_power_good_time_needs_the_store_in_range():
     times = [0.0, 1.0, 2.0, 3.0, 4.0]
     store = [0.0, 3.0, 4.4, 4.6, 4.8]

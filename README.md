@@ -24,11 +24,17 @@ No layout has been drawn, so every figure below comes from the schematic. A row 
 | ldo_stability | at least 45 deg | 73.6 deg | 50.4 deg | 90.7 deg | `signoff run`, bench loops |
 | startup | ready = 1 | 1 | 1 | 1 | `signoff run`, bench startup (bias, LDO and both detectors) |
 | logic_bench, logic_reset | 0 failures, 0 unknowns | 0, 0 | | | `signoff run`, bench logic (RTL and synthesised netlist in Icarus) |
-| iq | at most 100 nA | 49.9 nA | | | `signoff run`, bench quiescent (tracker as transistors, harvester still after one cycle) |
-| iq_stretch | at most 50 nA | 49.9 nA | | | the same |
+| iq | at most 100 nA | 50.03 nA | | | `signoff sim`, bench quiescent (tracker as transistors, harvester still after one cycle) |
+| iq_stretch (not gating) | at most 50 nA | 50.03 nA, missed | | | the same |
 | reset_op (own row) | no transient start | 0 | 0 | 0 | `signoff run`, bench op |
 | tracker_cosim_codes, tracker_codes (own rows) | 0 code bits differ | 0, 0 | 0, 0 | 0, 0 | `signoff run`, bench tracker_cosim |
-| gain_typ, function_typ and the other whole-circuit rows | see signoff/pending | no figure | | | benches/gain.py and the decks detect, quiescent, coldstart and ovp |
+| gain_typ, gain_corners | at least 1.40 at tt, 1.35 at every corner | 1.4513 | 1.4506 | 1.4522 | `signoff sim`, bench gain, eighth motion cycle, tracker in Icarus |
+| eta_contact, eta_contact_stretch | at least 0.70, 0.85 at tt | 0.8844 | 0.8788 | 0.8818 | the same |
+| function_typ, function_corners | exactly 2 timely flips | 2 | 2 | 2 | the same |
+| pg_time | within 60 ms | 6.03 ms | 8.75 ms | 4.99 ms | `signoff sim`, bench coldstart |
+| vddl_at_pg (own row) | 1.6 to 1.95 V | 1.715 V | 1.754 V | 1.693 V | the same |
+| coldstart_switch_before_ok (own row) | at most 1 mA | 0.101 mA | 0.108 mA | 0.080 mA | the same |
+| detect_once, detect_drop, ovp_peak | see signoff/pending | | | | benches detect and ovp, not yet in the configuration |
 
 The driver bench (benches/driver.sp, schematic) runs three copies of the driver with their flip switches and the harvester ringing through the inductor. Its own rows, from `signoff run`:
 
@@ -36,14 +42,15 @@ The driver bench (benches/driver.sp, schematic) runs three copies of the driver 
 |---|---|---|---|---|
 | accepted / refused flips | 2 / 0 | 2 / 0 | 2 / 0 | 2 / 0 |
 | arming / blanking | 15 to 25 µs / 45 to 60 µs | 20.6 / 50.4 µs | 21.9 / 54.8 µs | 19.9 / 47.8 µs |
-| disarm / start / set pulse | | 161 / 106 / 267 ns | 194 / 128 / 323 ns | 129 / 86 / 214 ns |
+| detector deglitch | 300 to 1000 ns | 526 ns | 634 ns | 424 ns |
+| disarm / start / set pulse | | 160 / 106 / 267 ns | 194 / 128 / 323 ns | 129 / 86 / 214 ns |
 | FLIP to switch on | | 6.1 ns | 9.1 ns | 5.3 ns |
 | end-sense window / strobe on to off | | 161 / 593 to 983 ns | 195 / 714 to 1185 ns | 130 / 478 to 793 ns |
 | gate drive / droop over 12.5 µs | at least 3 V / at most 5% | 3.91 V / 3.4% | 3.22 V / 2.9% | 4.26 V / 4.3% |
 | ENDED after the long contact / short separated flip | high / low | 5.00 / 0.00 V | 4.50 / 0.00 V | 5.20 / 0.00 V |
 | largest Vgs / BOOT | 5.5 V / 10.5 V | 4.68 / 8.33 V | 4.02 / 7.08 V | 4.96 / 8.95 V |
 
-The reset operating point of the whole circuit (bench op, schematic) draws 51.7 nA from the store at tt, 42.0 nA at slow_cold and 218 nA at fast_hot. That is a state in reset, not the quiescent current between flips that the iq row asks for.
+The reset operating point of the whole circuit (bench op at tt, schematic) draws 56.6 nA from the store. That is a state in reset, not the quiescent current between flips that the iq row asks for.
 
 ## Simulation time
 
@@ -52,15 +59,14 @@ The whole-circuit benches are slow at transistor level, so their cost is tracked
 | What | tt | slow_cold | fast_hot | Run |
 |---|---|---|---|---|
 | reset operating point of the whole circuit | 5.8 s, 56 Newton iterations | 7.0 s, 77 | 7.4 s, 63 | op deck, operating point alone |
-| 20 µs of the flipping gain deck, tracker as transistors | 140 s | | | gain deck over 20 µs, maximum step 1 µs |
-| the same, tracker in Icarus through d_cosim | 57 s | | | the same, with `.option xtrtol=7` |
-| one 5 ms motion cycle with its two flips, tracker in Icarus | 420 s | | | gain.py's flipping deck, first cycle from reset, with an earlier driver whose flips were cut short |
-| flip deck, one contact and one separated extremum | 506 s | | | make flip |
-| detection deck, 20 ms at 1 Hz, one seed | 90 s | | | make slow, seed 0 |
-| quiescent deck, 40 ms, tracker as transistors | 10.1 min | | | signoff sim, bench quiescent |
-| overvoltage deck, five cycles | 431 s | | | ovp deck through benches/design.toml |
-| cold start to power-good | 42 s | | | make coldstart |
-| driver bench, three lanes over 850 µs | 5.6 min | 6.1 min | 5.6 min | signoff sim, bench driver |
+| gain bench, eight motion cycles, flipping deck (reference deck in parallel) | 53 min (39 min) | 55 min (39 min) | 53 min (37 min) | `signoff sim`, bench gain, three corners at once beside other runs on 8 cores |
+| the flipping deck alone, tracker in Icarus, before the step pacing | 25.6 min | | | bench gain at tt on a quieter machine |
+| quiescent deck, 40 ms, tracker as transistors | 12.0 min | | | `signoff sim`, bench quiescent, before the step pacing |
+| cold start to power-good | 141 s | 177 s | 118 s | `signoff sim`, bench coldstart, before the step pacing |
+| overvoltage bench, three runs at a 2 µs step | 19.4 min | 24.6 min | 22.0 min | benches/ovp.py through benches/design.toml, wall time with two runs at once |
+| driver bench, three lanes over 850 µs | 5.6 min | 6.1 min | 5.6 min | `signoff sim`, bench driver |
+
+The gain decks use a 2 µs maximum step, with the step pacing of benches/pacing.sp near the detector thresholds, so a 5 ms motion cycle costs about 3 minutes of one thread at tt, three times the 60 s aimed at. Their run time is the largest part of CI's.
 
 KLU is not used: with `.option klu` the whole circuit's operating point fails into ngspice's transient start (doc/failures/tools-ngspice-klu-op.md).
 
@@ -74,7 +80,7 @@ make test     # the project's own tests (pytest)
 make corners  # signoff run on the configuration
 ```
 
-`make typ`, `make slow`, `make coldstart` and `make flip` run the whole-circuit gain, detection, cold-start and flip benches through benches/design.toml, which holds them until the whole circuit flips and a run fits the time of CI. The gain, detection, overvoltage and cold-start benches use circuits/fogflip_cosim.sp, which make writes from fogflip.sp with the tracker run in Icarus. `make flip-step` reruns the flip deck at a ten times finer step, which takes over an hour, so `make test` leaves it out. `.ci/run` builds everything, calls `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending and its own time. On a clean clone on this 8-core machine it took 639 s, most of it the quiescent bench at tt (about 10 minutes) running beside the driver bench at three corners (about 6 minutes each).
+`make typ` and `make coldstart` run the gain and cold-start benches of the sign-off configuration at tt. `make slow` and `make flip` run the detection and flip decks through benches/design.toml, which holds the benches not yet in the sign-off configuration (detection, overvoltage and the flip deck). The gain, detection, overvoltage and cold-start benches use circuits/fogflip_cosim.sp, which make writes from fogflip.sp with the tracker run in Icarus. `make flip-step` reruns the flip deck at a ten times finer step, which takes over an hour, so `make test` leaves it out. `.ci/run` builds everything, calls `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending and its own time. On a clean clone on this 8-core machine it took 639 s, most of it the quiescent bench at tt (about 10 minutes) running beside the driver bench at three corners (about 6 minutes each).
 
 ## Layout of the repository
 
@@ -90,4 +96,4 @@ make corners  # signoff run on the configuration
 
 ## Status
 
-The blocks exist as transistor circuits and pass their own benches at tt, slow_cold and fast_hot. The driver was rewritten after the review of the first landed circuit and meets its own rows at every corner in its bench. In the flip deck at tt the whole circuit now completes a contact flip with an efficiency of 0.8515, but the separated flip holds the switch past its half period, so the harvester rings back (doc/failures/whole-circuit-flip-cut-short.md), and every whole-circuit row but the quiescent current stands in signoff/pending. The real-number model, the layout and the tracker's flow are not built yet.
+The whole rectifier makes one timely flip at each extremum of the eighth motion cycle at tt, slow_cold and fast_hot in the gain bench, with a charge gain of 1.45 and a contact flip efficiency of 0.88 at each corner (schematic). The tracker settles both codes by the fourth cycle. Two numerical hazards of the whole-circuit decks were found and closed on the way (doc/failures/tools-ngspice-latch-jumps.md): every whole-circuit deck runs with a tight charge tolerance and paces its step near the detector thresholds, and the driver takes a detector edge only after 0.5 µs. Detection at 1 Hz and the overvoltage bench are written but not yet in the sign-off configuration, and the real-number model, the layout and the tracker's flow are not built yet; all of it stands in signoff/pending.
