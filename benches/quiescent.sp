@@ -2,14 +2,10 @@ fogflip quiescent current from the store, harvester still after one motion cycle
 
 .include $ROOT/circuits/fogflip.sp
 .include $ROOT/benches/harvester.sp
-.include $ROOT/benches/pacing.sp
 .include $ROOT/benches/reset_state.sp
 
 * harvester stops at contact after one 200 Hz cycle, off-chip inductor and board parts on lx
 xharv ha hb harvester freq=200 cycles=1
-* pacing only while the harvester moves, since the legs rest near the thresholds after it stops
-xpace_a ha pacer until=6m
-xpace_b hb pacer until=6m
 lflip ha lxi 1m
 rflip lxi lx 20
 cwind ha lx 5p
