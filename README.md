@@ -61,7 +61,7 @@ The whole-circuit benches are slow at transistor level, so their cost is tracked
 | reset operating point of the whole circuit | 5.8 s, 56 Newton iterations | 7.0 s, 77 | 7.4 s, 63 | op deck, operating point alone |
 | gain bench, eight motion cycles, flipping deck (reference deck in parallel) | 53 min (39 min) | 55 min (39 min) | 53 min (37 min) | `signoff sim`, bench gain, three corners at once beside other runs on 8 cores |
 | the flipping deck alone, tracker in Icarus, before the step pacing | 25.6 min | | | bench gain at tt on a quieter machine |
-| quiescent deck, 40 ms, tracker as transistors | 12.0 min | | | `signoff sim`, bench quiescent, before the step pacing |
+| quiescent deck, 40 ms, tracker as transistors | 12.0 min | | | `signoff sim`, bench quiescent (no step pacing, because its legs rest near the thresholds) |
 | cold start to power-good | 141 s | 177 s | 118 s | `signoff sim`, bench coldstart, before the step pacing |
 | overvoltage bench, three runs at a 2 µs step | 19.4 min | 24.6 min | 22.0 min | benches/ovp.py through benches/design.toml, wall time with two runs at once |
 | driver bench, three lanes over 850 µs | 5.6 min | 6.1 min | 5.6 min | `signoff sim`, bench driver |
@@ -80,7 +80,7 @@ make test     # the project's own tests (pytest)
 make corners  # signoff run on the configuration
 ```
 
-`make typ` and `make coldstart` run the gain and cold-start benches of the sign-off configuration at tt. `make slow` and `make flip` run the detection and flip decks through benches/design.toml, which holds the benches not yet in the sign-off configuration (detection, overvoltage and the flip deck). The gain, detection, overvoltage and cold-start benches use circuits/fogflip_cosim.sp, which make writes from fogflip.sp with the tracker run in Icarus. `make flip-step` reruns the flip deck at a ten times finer step, which takes over an hour, so `make test` leaves it out. `.ci/run` builds everything, calls `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending and its own time. On a clean clone on this 8-core machine it took 639 s, most of it the quiescent bench at tt (about 10 minutes) running beside the driver bench at three corners (about 6 minutes each).
+`make typ` and `make coldstart` run the gain and cold-start benches of the sign-off configuration at tt. `make slow` and `make flip` run the detection and flip decks through benches/design.toml, which holds the benches not yet in the sign-off configuration (detection, overvoltage and the flip deck). The gain, detection, overvoltage and cold-start benches use circuits/fogflip_cosim.sp, which make writes from fogflip.sp with the tracker run in Icarus. `make flip-step` reruns the flip deck at a ten times finer step, which takes over an hour, so `make test` leaves it out. `.ci/run` builds everything, calls `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending and its own time. On a clean clone on this 8-core machine it took 3227 s, most of it the gain bench's flipping decks at three corners (about 53 minutes each, in parallel), against the 30 minutes aimed at; 33 of 40 specification items passed and the rest stand in signoff/pending.
 
 ## Layout of the repository
 
@@ -96,4 +96,4 @@ make corners  # signoff run on the configuration
 
 ## Status
 
-The whole rectifier makes one timely flip at each extremum of the eighth motion cycle at tt, slow_cold and fast_hot in the gain bench, with a charge gain of 1.45 and a contact flip efficiency of 0.88 at each corner (schematic). The tracker settles both codes by the fourth cycle. Two numerical hazards of the whole-circuit decks were found and closed on the way (doc/failures/tools-ngspice-latch-jumps.md): every whole-circuit deck runs with a tight charge tolerance and paces its step near the detector thresholds, and the driver takes a detector edge only after 0.5 µs. Detection at 1 Hz and the overvoltage bench are written but not yet in the sign-off configuration, and the real-number model, the layout and the tracker's flow are not built yet; all of it stands in signoff/pending.
+The whole rectifier makes one timely flip at each extremum of the eighth motion cycle at tt, slow_cold and fast_hot in the gain bench, with a charge gain of 1.45 and a contact flip efficiency of 0.88 at each corner (schematic). The tracker settles both codes by the fourth cycle. Two numerical hazards of the whole-circuit decks were found and closed on the way (doc/failures/tools-ngspice-latch-jumps.md): every whole-circuit deck runs with a tight charge tolerance, the gain, cold-start, overvoltage and flip decks pace their step near the detector thresholds, and the driver takes a detector edge only after 0.5 µs. Detection at 1 Hz and the overvoltage bench are written but not yet in the sign-off configuration, and the real-number model, the layout and the tracker's flow are not built yet; all of it stands in signoff/pending.
