@@ -5,9 +5,8 @@ TRACKER_PORTS := strobe rst_n vddl_ok side ended \
 	code_a_0 code_a_1 code_a_2 code_a_3 code_a_4 code_a_5 \
 	code_b_0 code_b_1 code_b_2 code_b_3 code_b_4 code_b_5
 CONFIG := signoff/fogflip.toml
-DESIGN := benches/design.toml
 
-.PHONY: all typ corners slow coldstart flip flip-step test clean
+.PHONY: all typ corners slow coldstart flip imbalance flip-step test clean
 
 all: build/logic/tracker.sp build/logic/tracker_cosim.vvp circuits/fogflip_cosim.sp
 
@@ -37,13 +36,16 @@ corners: all
 	signoff run $(CONFIG)
 
 slow: all
-	signoff sim $(DESIGN) detect --corner tt
+	signoff sim $(CONFIG) detect --corner tt --samples 0
 
 coldstart: all
 	signoff sim $(CONFIG) coldstart --corner tt
 
 flip: all
-	signoff sim $(DESIGN) flip --corner tt
+	signoff sim $(CONFIG) flip --corner tt
+
+imbalance: all
+	signoff sim $(CONFIG) imbalance --corner tt
 
 test:
 	python3 -m pytest -q -m 'not long' tests

@@ -35,7 +35,7 @@ xdut LEG VSTORE 0 VDDL IB FIRE detector
 cfire FIRE 0 5f
 
 .save v(LEG) v(FIRE) v(VSTORE) v(VDDL) v(IB) i(vstore) i(vvddl) i(vib)
-+ v(xdut.boost) v(xdut.clear) v(xdut.cut) v(xdut.feedback) v(xdut.latch) v(xdut.latch_b) v(xdut.reference) v(xdut.rise) v(xdut.sense) v(xdut.source) v(xdut.top)
++ v(xdut.boost) v(xdut.clear) v(xdut.cut) v(xdut.feedback) v(xdut.latch) v(xdut.latch_b) v(xdut.reference) v(xdut.rise) v(xdut.sense) v(xdut.source) v(xdut.tap) v(xdut.top)
 
 .control
 * slow ramps
@@ -48,6 +48,8 @@ let rise_mv = 1000*rise_leg
 let fall_mv = 1000*fall_leg
 echo rise_mv = $&rise_mv
 echo fall_mv = $&fall_mv
+set rise_at = $&rise_leg
+set fall_at = $&fall_leg
 
 * idle current from the store: directly, through vddl and through the bias mirror
 let supply = -i(vstore) - i(vvddl) + i(vib)
@@ -81,9 +83,9 @@ reset
 tran 2n 400u 0 10n
 set fast_plot = $curplot
 let half = v(VSTORE)[0]/2
-meas tran t_cross when v(LEG)=0.04 rise=1 td=150u
+meas tran t_cross when v(LEG)=$rise_at rise=1 td=150u
 meas tran t_fire when v(FIRE)=half rise=1 td=150u
-meas tran t_drop when v(LEG)=-0.03 fall=1 td=300u
+meas tran t_drop when v(LEG)=$fall_at fall=1 td=300u
 meas tran t_release when v(FIRE)=half fall=1 td=300u
 let delay_us = (t_fire - t_cross)*1e6
 let release_us = (t_release - t_drop)*1e6
@@ -99,17 +101,17 @@ let extra_edges = floor($slow_edges + edges_fast - 5 + 0.5)
 echo extra_edges = $&extra_edges
 
 * stress: gate to either channel end, and drain to source, over both runs
-set gate_a = ( FIRE IB IB IB IB IB LEG VDDL VDDL VDDL VDDL VSTORE VSTORE ground ground ground ground ground ground xdut.boost xdut.boost xdut.clear xdut.clear xdut.cut xdut.cut xdut.feedback xdut.feedback xdut.feedback xdut.feedback xdut.latch xdut.reference )
-set gate_b = ( xdut.latch_b ground xdut.reference xdut.rise xdut.sense xdut.source VDDL xdut.cut xdut.feedback xdut.reference xdut.source xdut.latch xdut.latch_b xdut.clear xdut.cut xdut.feedback xdut.latch_b xdut.sense xdut.top xdut.feedback xdut.reference xdut.cut xdut.latch xdut.feedback xdut.latch_b xdut.reference xdut.rise xdut.sense xdut.top xdut.latch_b xdut.top )
-set channel_a = ( FIRE FIRE IB LEG VDDL VDDL VDDL VDDL VDDL VDDL VSTORE VSTORE ground ground ground ground ground ground xdut.boost xdut.rise xdut.rise xdut.sense xdut.sense )
-set channel_b = ( VSTORE ground ground xdut.source xdut.boost xdut.clear xdut.cut xdut.feedback xdut.reference xdut.top xdut.latch xdut.latch_b xdut.clear xdut.cut xdut.feedback xdut.latch xdut.latch_b xdut.reference xdut.top xdut.sense xdut.source xdut.source xdut.top )
+set gate_a = ( FIRE IB xdut.tap IB xdut.tap xdut.tap xdut.tap LEG VDDL VDDL VDDL VDDL VSTORE VSTORE ground ground ground ground ground ground xdut.boost xdut.boost xdut.clear xdut.clear xdut.cut xdut.cut xdut.feedback xdut.feedback xdut.feedback xdut.feedback xdut.latch xdut.reference )
+set gate_b = ( xdut.latch_b xdut.tap ground xdut.reference xdut.rise xdut.sense xdut.source VDDL xdut.cut xdut.feedback xdut.reference xdut.source xdut.latch xdut.latch_b xdut.clear xdut.cut xdut.feedback xdut.latch_b xdut.sense xdut.top xdut.feedback xdut.reference xdut.cut xdut.latch xdut.feedback xdut.latch_b xdut.reference xdut.rise xdut.sense xdut.top xdut.latch_b xdut.top )
+set channel_a = ( FIRE FIRE IB xdut.tap LEG VDDL VDDL VDDL VDDL VDDL VDDL VSTORE VSTORE ground ground ground ground ground xdut.tap xdut.boost xdut.rise xdut.rise xdut.sense xdut.sense )
+set channel_b = ( VSTORE ground xdut.tap ground xdut.source xdut.boost xdut.clear xdut.cut xdut.feedback xdut.reference xdut.top xdut.latch xdut.latch_b xdut.clear xdut.cut xdut.feedback xdut.latch xdut.latch_b xdut.reference xdut.top xdut.sense xdut.source xdut.source xdut.top )
 set vgs_worst = 0
 set vds_worst = 0
 foreach run $slow_plot $fast_plot
   setplot $run
   let ground = 0*v(LEG)
   let pair = 1
-  while pair <= 31
+  while pair <= 32
     set node_a = $gate_a[$&pair]
     set node_b = $gate_b[$&pair]
     let across = vecmax(abs(v($node_a) - v($node_b)))
@@ -119,7 +121,7 @@ foreach run $slow_plot $fast_plot
     let pair = pair + 1
   end
   let pair = 1
-  while pair <= 23
+  while pair <= 24
     set node_a = $channel_a[$&pair]
     set node_b = $channel_b[$&pair]
     let across = vecmax(abs(v($node_a) - v($node_b)))

@@ -5,7 +5,8 @@ Runs both decks at the corner that signoff sets, each in its own ngspice process
 prints the charge gain of the eighth motion cycle, the contact-side flip efficiency, the
 count of timely flips and the largest voltages seen on the nodes near the device ratings.
 Both decks start from the reset operating point with the store held, and flips are counted
-from the inductor current.
+from the inductor current. A deck in which a flip, a flip's end or a code moves without its cause
+fails the bench, because ngspice can accept a solution in which latches change state on their own.
 """
 import os
 import pathlib
@@ -37,10 +38,20 @@ PROBES = [
     ("lx", "v(lx)"),
     ("vddl", "v(xdut.vddl)"),
     ("inductor", "i(lflip)"),
-]
+    ("fire_a", "v(xdut.fire_a)"),
+    ("fire_b", "v(xdut.fire_b)"),
+    ("flip", "v(xdut.flip)"),
+    ("done", "v(xdut.done_h)"),
+    ("strobe", "v(xdut.strobe)"),
+] + [(f"code_{side}{bit}", f"v(xdut.c{side}{bit})") for side in "ab" for bit in range(6)]
 
 
-def deck(header, netlist, flip_enable, stop, waves):
+# the imbalance run: HB carries 20% more than the about 20 pF of pads, winding and snubber that a
+# leg sees, so that a separated flip leaves HA lower than in the balanced circuit
+HEAVY_HB = "* hb loaded 20% heavier than ha\ncheavy hb 0 4p\n"
+
+
+def deck(header, netlist, flip_enable, stop, waves, extra=""):
     enable = "{vddl}" if flip_enable else "0"
     saves = " ".join(expression for _, expression in PROBES if expression.startswith("v("))
     return f"""fogflip gain bench, flipping {'on' if flip_enable else 'off'}
@@ -57,7 +68,7 @@ def deck(header, netlist, flip_enable, stop, waves):
 xharv ha hb harvester freq={FREQUENCY}
 xpace_a ha pacer
 xpace_b hb pacer
-lflip ha lxi 1m
+{extra}lflip ha lxi 1m
 rflip lxi lx 20
 cwind ha lx 5p
 rcore ha lx 1meg
@@ -120,8 +131,11 @@ def run(workdir, name, text):
 
 
 def main(argv):
-    # a shorter run while designing: gain.py CYCLE
-    cycle = int(argv[1]) if len(argv) > 1 else CYCLE
+    # gain.py [CYCLE] [--heavy-hb]: a shorter run while designing, and the imbalance run, which
+    # makes only the flipping deck and prints its flips and contact efficiency
+    heavy = "--heavy-hb" in argv[1:]
+    numbers = [arg for arg in argv[1:] if arg != "--heavy-hb"]
+    cycle = int(numbers[0]) if numbers else CYCLE
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -135,10 +149,10 @@ def main(argv):
     stop = window_stop + 20e-6
 
     names = [name for name, _ in PROBES]
-    jobs = {
-        "flip": run(workdir, "gain_flip", deck(header, netlist, True, stop, "gain_flip.txt")),
-        "ref": run(workdir, "gain_ref", deck(header, netlist, False, stop, "gain_ref.txt")),
-    }
+    extra = HEAVY_HB if heavy else ""
+    jobs = {"flip": run(workdir, "gain_flip", deck(header, netlist, True, stop, "gain_flip.txt", extra))}
+    if not heavy:
+        jobs["ref"] = run(workdir, "gain_ref", deck(header, netlist, False, stop, "gain_ref.txt"))
     for key, job in jobs.items():
         if job.wait() != 0:
             sys.stderr.write(f"ngspice failed on the {key} deck; see {workdir}/gain_{key}.log\n")
@@ -150,7 +164,21 @@ def main(argv):
         if times[-1] < window_stop:
             sys.stderr.write(f"the {key} deck stopped at {times[-1]} s\n")
             return 1
+        pulses = figures.flip_pulses(times, columns["inductor"])
+        wrong = figures.inconsistent_events(times, columns, columns["vstore"], pulses)
+        if wrong:
+            sys.stderr.write(f"the {key} deck's solution is not consistent: " + "; ".join(wrong) + "\n")
+            return 1
         waves[key] = (times, columns)
+
+    if heavy:
+        flips, eta = flip_figures(*waves["flip"], cycle)
+        print(f"flips = {flips}")
+        if eta is None:
+            sys.stderr.write("no contact flip in the eighth cycle, so eta_contact is not measured\n")
+            return 1
+        print(f"eta_contact = {eta:.4f}")
+        return 0
 
     charges = {
         key: figures.charge(times, columns["store"], window_start, window_stop)

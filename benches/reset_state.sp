@@ -19,13 +19,15 @@
 .nodeset v(xdut.xsup.amp_tail)=2.4 v(xdut.xsup.amp_mirror)=0.5 v(xdut.xsup.shunt_gate)=0.005
 .nodeset v(xdut.xsup.follow)={vdd-0.55}
 
-* detectors above their rise threshold
+* detectors above their rise threshold, with the foot of each bias stack hinted: without it the
+* reset operating point of the detection bench fell back to a transient start at one mismatch seed
+.nodeset v(xdut.xdeta.tap)=0.35 v(xdut.xdetb.tap)=0.35
 .nodeset v(xdut.xdeta.sense)={vddl} v(xdut.xdeta.top)={vddl} v(xdut.xdeta.feedback)=0
 .nodeset v(xdut.xdetb.sense)={vddl} v(xdut.xdetb.top)={vddl} v(xdut.xdetb.feedback)=0
 
 * legs at rest after a stroke into contact: ha low, hb at the store. the cross-coupled top pair
 * holds either state, and the low leg sits where its detector's own current meets the low-side
-* leak, a few tens of millivolts above its rise threshold
+* leak, above ground and so above its detector's rise threshold
 .nodeset v(ha)=0.1 v(hb)={vdd} v(lx)=0.1
 
 * boot is held only by the picoamperes through the driver's bootstrap diodes

@@ -18,11 +18,12 @@ vdetb ib_detb detb dc 0
 xdeta LEGA VSTORE VSS VDDL deta FIRE_A detector
 xdetb LEGB VSTORE VSS VDDL detb FIRE_B detector
 
-* still harvester: leg a at the store through its top device, leg b at vss
-* Leg b is tied down by 20 kohm because the low-side leak alone lets the detector's own few nA lift it
-* about 120 mV at tt, above the rise threshold.
+* harvester in a slow stroke: leg a at the store through its top device, leg b conducting
+* The harvester draws 300 nA out of leg b, a slow stroke's current, which the low-side device
+* passes with the leg below ground. The detector's trips lie below ground, so a leg resting at
+* ground reads as risen, and only a conducting leg shows that FIRE can start low.
 xtop VSTORE LEGA VSS sky130_fd_pr__res_high_po w=0.35 l=20
-xbottom LEGB VSS VSS sky130_fd_pr__res_high_po w=0.35 l=20
+iharvest LEGB VSS dc 300n
 xlsa LEGA VB_LS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=4 ad=29 as=29 pd=201 ps=201
 xlsb LEGB VB_LS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=4 ad=29 as=29 pd=201 ps=201
 cwa LEGA VSS 60f

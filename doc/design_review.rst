@@ -15,8 +15,8 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R1
      - After a separated flip the opposite leg ends near or below ground, is pulled up with its partner when the top PMOS conducts, and re-triggers its detector, which undoes the flip.
      - serious
-     - A side is armed only after its detector has been low for 20 µs, no flip is accepted within 50 µs of the last, the detector has hysteresis from -30 to +40 mV, the switch's drain on HB is matched by a dummy on HA, and the flips figure counts only one timely flip per extremum.
-     - gain bench, flips (function_typ); the run with HB loaded 20% heavier than HA is pending (r1-leg-imbalance)
+     - A side is armed only after its detector has been low for 20 µs, no flip is accepted within 50 µs of the last, the detector has 70 mV of hysteresis, with both trips below ground (about -140 and -70 mV at tt), the switch's drain on HB is matched by a dummy on HA, and the flips figure counts only one timely flip per extremum.
+     - gain bench, flips (function_typ; no figure while its runs hold wrong solutions, doc/failures/gain-wrong-solutions.md); the imbalance run with HB loaded 20% heavier than HA (make imbalance) is written but not run (r1-leg-imbalance)
    * - R2
      - The tracker sampled ENDED before the end sense had produced it, so each side's code moved on the other side's result.
      - serious

@@ -225,3 +225,64 @@ def power_good_time(times, power_good, store, store_min):
         if supply >= store_min and good > supply / 2:
             return time
     raise ValueError("power-good never rose with the store in range")
+
+
+# a flip follows its detector edge once the driver's 0.5 us deglitch has passed, never sooner, and
+# ends on done within a few gate delays; edges are read at half the store, so an effect may cross
+# a little before its cause does
+FLIP_LAG = (0.2e-6, 2e-6)
+DONE_LAG = 100e-9
+LEAD = 10e-9
+# the inductor current reaches 1 mA within this after flip rises
+CURRENT_LAG = 1e-6
+
+CODE_BITS = 6
+# codes loaded in reset are out by then, and the co-simulated tracker answers a strobe 10 us late
+CODE_SETTLE = 50e-6
+CODE_WINDOW = 20e-6
+CODE_THRESHOLD = 0.9
+
+
+def inconsistent_events(times, columns, store_voltage, pulses):
+    """Events of a whole-circuit run that the circuit gives no cause for; empty for a consistent run.
+
+    columns holds fire_a, fire_b, flip, done and strobe on the store's scale and code_a0.. code_b5
+    on VDDL's; pulses are the inductor current's flip pulses. ngspice can accept a solution in
+    which latches of the driver or the tracker have changed state on their own, and this names
+    each such event.
+    """
+    check_trace(times, store_voltage)
+    store = sorted(store_voltage)[len(times) // 2]
+    if store <= 0:
+        raise ValueError("the store is not up")
+
+    def crossings(name, rising=True):
+        return edges(times, columns[name], store / 2, rising)
+
+    found = []
+    flips = crossings("flip")
+    fires = sorted(crossings("fire_a") + crossings("fire_b"))
+    shortest, longest = FLIP_LAG
+    for time in flips:
+        before = [fire for fire in fires if fire <= time + LEAD]
+        if not before or time - before[-1] > longest:
+            found.append(f"flip rises at {time:.9f} s with no detector edge")
+        elif time - before[-1] < shortest:
+            found.append(f"flip rises at {time:.9f} s, {(time - before[-1]) * 1e9:.0f} ns after its detector edge")
+    for time in unprompted(crossings("flip", rising=False), crossings("done"), DONE_LAG, LEAD):
+        found.append(f"flip falls at {time:.9f} s with no done")
+    for time in unprompted([start for start, _ in pulses], flips, CURRENT_LAG):
+        found.append(f"inductor current starts at {time:.9f} s with no flip")
+
+    strobes = crossings("strobe")
+    changes = {}
+    for side in "ab":
+        bits = [columns[f"code_{side}{bit}"] for bit in range(CODE_BITS)]
+        changes[side] = [time for time in code_changes(times, bits, CODE_THRESHOLD) if time > CODE_SETTLE]
+        for time in unprompted(changes[side], strobes, CODE_WINDOW):
+            found.append(f"code {side} changes at {time:.9f} s with no strobe")
+    for strobe in strobes:
+        moved = [side for side in "ab" if any(strobe <= time <= strobe + CODE_WINDOW for time in changes[side])]
+        if len(moved) > 1:
+            found.append(f"both codes change after the strobe at {strobe:.9f} s")
+    return found

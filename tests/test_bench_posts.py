@@ -3,7 +3,6 @@ import math
 import pytest
 
 import coldstart_post
-import detect_post
 
 
 def ramp(count, stop):
@@ -41,33 +40,3 @@ def test_started_flips_without_current_and_garbled_input():
         coldstart_post.started_flips(times, [0.0] * 50 + [float("nan")] + [0.0] * 50)
     with pytest.raises(ValueError):
         coldstart_post.started_flips(times, [0.0] * 100)
-
-
-def write_detect(path, times, ha, hb, current):
-    with open(path, "w") as handle:
-        for row in zip(times, ha, hb, current):
-            time = row[0]
-            handle.write(" ".join(f"{time:.12e} {value:.12e}" for value in row[1:]) + "\n")
-
-
-def test_detect_counts_flips_from_the_inductor_current(tmp_path, monkeypatch, capsys):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    times = ramp(20001, 20e-3)
-    # |v| falls by 0.1 V per ms after the reversal at 5 ms; the flip starts at 7 ms
-    ha = [-5.0 + 0.1e3 * max(0.0, time - 5e-3) if time < 7.01e-3 else 4.0 for time in times]
-    hb = [0.0] * len(times)
-    current = pulse(times, 7e-3, 7.4e-6, 10e-3)
-    write_detect(tmp_path / "detect.txt", times, ha, hb, current)
-    assert detect_post.main() == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert printed["flips"] == "1"
-    assert float(printed["drop_v"]) == pytest.approx(0.2, abs=2e-3)
-
-
-def test_detect_fails_on_a_missing_or_garbled_file(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    with pytest.raises(OSError):
-        detect_post.main()
-    (tmp_path / "detect.txt").write_text(" 0 1 0 x 0 1\n 1 1 1 1 1 1\n")
-    with pytest.raises(ValueError):
-        detect_post.main()

@@ -21,7 +21,7 @@ def run_flip(out, step):
     """The flip bench at tt through signoff, with the given maximum step, as name: value."""
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not installed")
-    command = ["signoff", "sim", "benches/design.toml", "flip", "--corner", "tt", "--out", str(out),
+    command = ["signoff", "sim", "signoff/fogflip.toml", "flip", "--corner", "tt", "--out", str(out),
                "--at", f"max_step={step:.6g}"]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     summary = [line for line in result.stdout.splitlines() if line.startswith("flip ")]

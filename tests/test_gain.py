@@ -64,3 +64,11 @@ def test_a_flip_cut_by_the_trace_end_fails():
     columns["inductor"][-3:] = [2e-3, 3e-3, 4e-3]
     with pytest.raises(ValueError):
         gain.flip_figures(times, columns, 8)
+
+
+def test_the_imbalance_run_loads_hb_alone():
+    plain = gain.deck("header.spice", "cells.spice", True, 40e-3, "waves.txt")
+    heavy = gain.deck("header.spice", "cells.spice", True, 40e-3, "waves.txt", gain.HEAVY_HB)
+    assert "cheavy" not in plain
+    added = [line for line in heavy.splitlines() if line not in plain.splitlines()]
+    assert added == ["* hb loaded 20% heavier than ha", "cheavy hb 0 4p"]
