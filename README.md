@@ -35,7 +35,7 @@ No layout has been drawn, so every figure below comes from the schematic. A row 
 | pg_time | within 60 ms | 6.006 ms | 8.824 ms | 4.996 ms | `signoff sim`, bench coldstart |
 | vddl_at_pg (own row) | 1.6 to 1.95 V | 1.715 V | 1.750 V | 1.693 V | the same |
 | coldstart_switch_before_ok (own row) | at most 1 mA | 0.101 mA | 0.108 mA | 0.080 mA | the same |
-| detect_once, detect_drop, 8 seeds | 1 flip, at most 0.25 V | 1 flip, 0.164 to 0.196 V (7 seeds) | 1 flip, 0.164 to 0.206 V (4 seeds); seed 3 a wrong solution | 1 flip, 0.094 to 0.106 V (6 seeds) | `signoff sim`, bench detect; the other seeds had not finished after 40 minutes on a loaded machine (signoff/pending) |
+| detect_once, detect_drop, 8 seeds | 1 flip, at most 0.25 V | 1 flip, 0.164 to 0.196 V (7 seeds) | 1 flip, 0.164 to 0.206 V (4 seeds) | 1 flip, 0.094 to 0.106 V (6 seeds) | `signoff run` in CI, bench detect; six other seeds held wrong solutions and one had not finished after 40 minutes (signoff/pending) |
 | ovp_peak | at most 5.5 V | not run | | | benches/ovp.py, not in the configuration: its 1 µs runs outlast CI (signoff/pending) |
 
 The detector trips below ground, at about -70 mV on a rising leg and -140 mV on a falling one, where the plan put its trips at +40 and -30 mV: at 1 Hz the leg is still about 0.2 V below ground when the motion reverses, and a trip above ground started the flip 0.285 V too late (doc/failures/detector-trip-above-ground.md).
@@ -85,7 +85,7 @@ make test     # the project's own tests (pytest)
 make corners  # signoff run on the configuration
 ```
 
-`make typ`, `make coldstart` and `make slow` run the gain, cold-start and detection benches of the sign-off configuration at tt (detection at the nominal mismatch seed). `make flip` runs the flip deck and `make imbalance` the gain bench's flipping deck with HB loaded 20% heavier than HA; both benches stand in the configuration with no row, so `signoff run` leaves them out. The gain, detection, overvoltage and cold-start benches use circuits/fogflip_cosim.sp, which make writes from fogflip.sp with the tracker run in Icarus. `make flip-step` reruns the flip deck at a ten times finer step, which takes over an hour, so `make test` leaves it out. `.ci/run` builds everything, calls `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending and its own time. On a clean clone on this 8-core machine it took 3227 s, most of it the gain bench's flipping decks at three corners (about 53 minutes each, in parallel), against the 30 minutes aimed at; 33 of 40 specification items passed and the rest stand in signoff/pending.
+`make typ`, `make coldstart` and `make slow` run the gain, cold-start and detection benches of the sign-off configuration at tt (detection at the nominal mismatch seed). `make flip` runs the flip deck and `make imbalance` the gain bench's flipping deck with HB loaded 20% heavier than HA; both benches stand in the configuration with no row, so `signoff run` leaves them out. The gain, detection, overvoltage and cold-start benches use circuits/fogflip_cosim.sp, which make writes from fogflip.sp with the tracker run in Icarus. `make flip-step` reruns the flip deck at a ten times finer step, which takes over an hour, so `make test` leaves it out. `.ci/run` builds everything, calls `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending and its own time. On a clean clone on this 8-core machine it took 4048 s, most of it the gain bench's flipping decks at three corners (about 60 minutes each, in parallel) and the detection bench's slowest seeds, against the 30 minutes aimed at; 33 of 45 specification items passed and the rest stand in signoff/pending.
 
 ## Layout of the repository
 
@@ -101,4 +101,4 @@ make corners  # signoff run on the configuration
 
 ## Status
 
-The detector now trips below ground, and at 1 Hz the flip starts 0.16 to 0.21 V below the clamp level wherever the detection bench gave a figure (limit 0.25 V). Every whole-circuit bench but the overvoltage bench, whose runs at a 1 µs step outlast CI, runs from signoff/fogflip.toml. The gain bench now checks both of its decks for events without a cause, as the detection bench does, and every gain run with this detector held such a wrong solution: the driver's flip latch set within 3 ns of a detector edge, even in the reference deck, whose flips are disabled (doc/failures/gain-wrong-solutions.md). The gain runs of the previous detector held one as well, unseen. So no gain figure stands at present, and making the whole-circuit decks numerically sound at the detector's edge comes first. Earlier runs of the gain bench, before the check, gave a charge gain of 1.45 and a contact flip efficiency of 0.88 at each corner; they are not signed off. The real-number model, the layout and the tracker's flow are not built yet; all that is open stands in signoff/pending.
+The detector now trips below ground, and at 1 Hz the flip starts 0.09 to 0.21 V below the clamp level wherever the detection bench gave a figure (limit 0.25 V), while seven of its 24 seeds held wrong solutions. Every whole-circuit bench but the overvoltage bench, whose runs at a 1 µs step outlast CI, runs from signoff/fogflip.toml. The gain bench now checks both of its decks for events without a cause, as the detection bench does, and every gain run with this detector held such a wrong solution: the driver's flip latch set within 3 ns of a detector edge, even in the reference deck, whose flips are disabled (doc/failures/gain-wrong-solutions.md). The gain runs of the previous detector held one as well, unseen. So no gain figure stands at present, and making the whole-circuit decks numerically sound at the detector's edge comes first. Earlier runs of the gain bench, before the check, gave a charge gain of 1.45 and a contact flip efficiency of 0.88 at each corner; they are not signed off. The real-number model, the layout and the tracker's flow are not built yet; all that is open stands in signoff/pending.
