@@ -6,16 +6,17 @@
 .subckt tracker_cosim strobe rst_n vddl_ok side ended code_a_0 code_a_1 code_a_2 code_a_3 code_a_4 code_a_5 code_b_0 code_b_1 code_b_2 code_b_3 code_b_4 code_b_5 VDDL VSS
 
 * input cells
-* Each pin is loaded as the synthesised netlist loads it, to within 20% in the delay of
-* either edge through 10 kohm at tt. m on a cell inside a subcircuit is lost in ngspice, so the
-* larger loads are parallel cells.
-xin_strobe strobe VSS VSS VDDL VDDL strobe_n sky130_fd_sc_hd__inv_12
+* Each pin sees an inv_1 and a MIM capacitor that together match the pin capacitance of the
+* synthesised netlist's cells on that pin (Liberty, tt): strobe 26 fF, side 93 fF, ended 18 fF.
+* Larger input cells would cost device evaluations in every whole-circuit deck.
+xin_strobe strobe VSS VSS VDDL VDDL strobe_n sky130_fd_sc_hd__inv_1
 xin_rst_n rst_n VSS VSS VDDL VDDL rst_n_n sky130_fd_sc_hd__inv_1
 xin_vddl_ok vddl_ok VSS VSS VDDL VDDL vddl_ok_n sky130_fd_sc_hd__inv_1
-xin_side0 side VSS VSS VDDL VDDL side_n sky130_fd_sc_hd__inv_16
-xin_side1 side VSS VSS VDDL VDDL side_n sky130_fd_sc_hd__inv_16
-xin_side2 side VSS VSS VDDL VDDL side_n sky130_fd_sc_hd__inv_12
-xin_ended ended VSS VSS VDDL VDDL ended_n sky130_fd_sc_hd__inv_8
+xin_side side VSS VSS VDDL VDDL side_n sky130_fd_sc_hd__inv_1
+xin_ended ended VSS VSS VDDL VDDL ended_n sky130_fd_sc_hd__inv_1
+xld_strobe strobe VSS sky130_fd_pr__cap_mim_m3_1 w=3.4 l=3.4
+xld_side side VSS sky130_fd_pr__cap_mim_m3_1 w=6.7 l=6.7
+xld_ended ended VSS sky130_fd_pr__cap_mim_m3_1 w=2.8 l=2.8
 
 * icarus
 * The cells swing rail to rail on vddl, so a fixed 0.9 V threshold sits mid-swing at every

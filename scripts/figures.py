@@ -227,6 +227,35 @@ def power_good_time(times, power_good, store, store_min):
     raise ValueError("power-good never rose with the store in range")
 
 
+
+def hold_windows(flip_rises, strobe_falls, stop):
+    """Spans in which a hardened latch of the driver holds a state: from each rise of FLIP to the
+    next fall of STROBE, which ends the flip's write-back, or to stop where no strobe follows."""
+    windows = []
+    for start in sorted(flip_rises):
+        later = [fall for fall in strobe_falls if fall > start]
+        end = min(later) if later else stop
+        if end <= start:
+            raise ValueError(f"a hold window starting at {start} ends before it")
+        windows.append((start, end))
+    return windows
+
+
+def largest_step(times, windows):
+    """Longest accepted time step that overlaps any of the windows, or 0.0 when none do.
+
+    A step overlaps a window when it starts before the window ends and ends after it starts.
+    """
+    check_trace(times)
+    largest = 0.0
+    for start, end in windows:
+        if end <= start:
+            raise ValueError("a window ends before it starts")
+        for earlier, later in zip(times, times[1:]):
+            if earlier < end and later > start:
+                largest = max(largest, later - earlier)
+    return largest
+
 # a flip follows its detector edge once the driver's 0.5 us deglitch has passed, never sooner, and
 # ends on done within a few gate delays; edges are read at half the store, so an effect may cross
 # a little before its cause does

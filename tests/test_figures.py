@@ -224,3 +224,34 @@ def test_flip_pulses_rejects_a_pulse_cut_off_by_the_trace_end_and_garbled_input(
         figures.flip_pulses(times, [0.0, float("nan"), 0.0])
     with pytest.raises(ValueError):
         figures.flip_pulses(times, [0.0, 0.0])
+
+
+def test_hold_windows_end_at_the_next_strobe_fall_or_the_stop():
+    assert figures.hold_windows([1e-3, 5e-3], [0.5e-3, 1.02e-3, 5.03e-3], 9e-3) == [(1e-3, 1.02e-3), (5e-3, 5.03e-3)]
+    # the rises in either order, and a flip with no strobe after it held to the stop
+    assert figures.hold_windows([5e-3, 1e-3], [1.02e-3], 9e-3) == [(1e-3, 1.02e-3), (5e-3, 9e-3)]
+    with pytest.raises(ValueError):
+        figures.hold_windows([10e-3], [], 9e-3)
+
+
+def test_largest_step_reads_only_the_steps_that_overlap_a_window():
+    # 10 us steps outside, 50 ns inside one window and a 400 ns step across the end of another
+    times = [0.0, 10e-6, 20e-6, 20.05e-6, 20.1e-6, 30e-6, 40e-6, 40.4e-6, 50e-6]
+    assert figures.largest_step(times, [(20e-6, 20.1e-6)]) == pytest.approx(50e-9)
+    assert figures.largest_step(times, [(40.2e-6, 40.3e-6)]) == pytest.approx(400e-9)
+    # the longer of two windows' steps, named in either order
+    windows = [(20e-6, 20.1e-6), (40.2e-6, 40.3e-6)]
+    assert figures.largest_step(times, windows) == pytest.approx(400e-9)
+    assert figures.largest_step(times, windows[::-1]) == pytest.approx(400e-9)
+    # a window wholly inside one long step reads that step
+    assert figures.largest_step(times, [(41e-6, 42e-6)]) == pytest.approx(9.6e-6)
+    assert figures.largest_step(times, []) == 0.0
+
+
+def test_largest_step_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        figures.largest_step([0.0, 1e-6, 1e-6], [(0.0, 1e-6)])
+    with pytest.raises(ValueError):
+        figures.largest_step([0.0, 1e-6, 2e-6], [(1e-6, 0.5e-6)])
+    with pytest.raises(ValueError):
+        figures.largest_step([0.0], [(0.0, 1e-6)])
