@@ -45,7 +45,8 @@ vfac fa_c_src 0 pwl(0 0 300u 0 300.005u {vdd})
 rfac fa_c_src fa_c 5k
 vfbc fb_c_src 0 0
 rfbc fb_c_src fb_c 5k
-vdnc dn_c_src 0 pwl(0 0 312.5u 0 312.505u {vdd} 313u {vdd} 313.005u 0)
+* done as short as the delay line's shortest
+vdnc dn_c_src 0 pwl(0 0 312.5u 0 312.502u {vdd} 312.51u {vdd} 312.512u 0)
 rdnc dn_c_src dn_c 5k
 ven_c en_c_src 0 {vdd}
 ren_c en_c_src en_c 5k
@@ -69,7 +70,8 @@ rcl_s cl_s_src cl_s 5k
 xdrv_s vs 0 ib_s fa_s fb_s en_s cl_s ok ok dn_s lx_s swg_s sws_s boot_s flip_s flipb_s start_s side_s ended_s strobe_s driver
 
 * lane r: flips accepted at 300 us and 760 us; refused edges at 110 us (not yet armed after reset),
-* 330 us (blanked), 450 us (clamping), 650 us (flip enable low) and 810 us (low for only 10 us)
+* 330 us (blanked), 450 us (clamping), 650 us (flip enable low) and 810 us (low for only 10 us).
+* rst_n falls after the second flip, before its strobe is due
 xbr ha_r hb_r lx_r board HA0=0 HB0={vdd} CH=5.5n
 xswr lx_r hb_r ha_r swg_r sws_r vs 0 flipswitch
 vfar fa_r_src 0 pwl(0 {vdd} 200u {vdd} 200.005u 0 300u 0 300.005u {vdd} 400u {vdd} 400.005u 0
@@ -85,7 +87,9 @@ ven_r en_r_src 0 pwl(0 {vdd} 630u {vdd} 630.005u 0 680u 0 680.005u {vdd})
 ren_r en_r_src en_r 5k
 vcl_r cl_r_src 0 pwl(0 0 430u 0 430.005u {vdd} 480u {vdd} 480.005u 0)
 rcl_r cl_r_src cl_r 5k
-xdrv_r vs 0 ib_r fa_r fb_r en_r cl_r ok ok dn_r lx_r swg_r sws_r boot_r flip_r flipb_r start_r side_r ended_r strobe_r driver
+vrsr rs_r_src 0 pwl(0 0 100u 0 100.01u {vdd} 767.6u {vdd} 767.61u 0 770u 0 770.01u {vdd})
+rrsr rs_r_src rs_r 5k
+xdrv_r vs 0 ib_r fa_r fb_r en_r cl_r ok rs_r dn_r lx_r swg_r sws_r boot_r flip_r flipb_r start_r side_r ended_r strobe_r driver
 
 * loads: the level shifters down to the logic rail, and the bridge's gate control on flip
 vddl vddl_src 0 {vddl}
@@ -109,6 +113,14 @@ cfb_s flipb_s 0 30f
 cfl_r flip_r 0 30f
 cfb_r flipb_r 0 30f
 
+* hardening networks alone, stepped through 1 kohm, for their time constants. the latch's own
+* gates and drains add to the capacitor, so these read a little short
+vhs hs_src 0 pwl(0 0 50u 0 50.001u {vdd})
+rhs hs_src hs 1k
+xhsd hs hside 0 drv_hold r=5000 c=12
+xhen hs hended 0 drv_hold r=5000 c=14
+xhfl hs hfloat 0 drv_hold r=8000 c=8.5
+
 * the bias block's self-biased core, at its running point
 .nodeset v(xbias.vp)=4.107 v(xbias.vpc)=3.126 v(xbias.a)=0.594 v(xbias.c)=0.999 v(xbias.x)=0.027
 + v(xbias.nb)=0.311 v(xbias.v1)=4.185 v(xbias.d)=4.99 v(xbias.rd)=4.27 v(xbias.nd)=0.55
@@ -122,16 +134,18 @@ cfb_r flipb_r 0 30f
 .control
 save v(flip_c) v(start_c) v(strobe_c) v(ended_c) v(swg_c) v(sws_c) v(boot_c) v(lx_c)
 + v(fa_c) v(xdrv_c.setp) v(xdrv_c.twin) v(xdrv_c.armreq_a) v(xdrv_c.armin_a)
-+ v(xdrv_c.blankb) v(xdrv_c.fire_da) v(xdrv_c.fired_a) v(xdrv_c.q) v(xdrv_c.qb) v(xdrv_c.vpass)
++ v(xdrv_c.blankb) v(xdrv_c.fire_da) v(xdrv_c.q) v(xdrv_c.qb) v(xdrv_c.vpass)
 + v(flip_s) v(ended_s) v(swg_s) v(sws_s) v(boot_s) v(xdrv_s.q) v(xdrv_s.qb) v(lx_s)
 + v(xdrv_s.vpass)
-+ v(swg_r) v(sws_r)
++ v(swg_r) v(sws_r) v(strobe_r)
++ v(xdrv_c.go) v(xdrv_c.flip_q) v(dn_c) v(xdrv_c.win) v(xdrv_c.ended_x) v(xdrv_c.arm_a)
++ v(xdrv_s.side_s) v(xdrv_s.side_x) v(hs) v(hside) v(hended) v(hfloat) v(strobe_s)
 tran 500n 850u
 
 * sequencer timers, lane c
 meas tran t_arm trig v(xdrv_c.armin_a) val={vdd/2} rise=1 targ v(xdrv_c.armreq_a) val={vdd/2} rise=1
 meas tran t_deglitch trig v(fa_c) val={vdd/2} rise=1 targ v(xdrv_c.fire_da) val={vdd/2} rise=1
-meas tran t_fired trig v(xdrv_c.fire_da) val={vdd/2} rise=1 targ v(xdrv_c.fired_a) val={vdd/2} rise=1
+meas tran t_fired trig v(xdrv_c.fire_da) val={vdd/2} rise=1 targ v(xdrv_c.arm_a) val={vdd/2} fall=1
 meas tran t_flip_delay trig v(fa_c) val={vdd/2} rise=1 targ v(flip_c) val={vdd/2} rise=1
 meas tran t_start trig v(flip_c) val={vdd/2} rise=1 targ v(start_c) val={vdd/2} rise=1
 meas tran t_set trig v(xdrv_c.setp) val={vdd/2} rise=1 targ v(xdrv_c.setp) val={vdd/2} fall=1
@@ -168,10 +182,75 @@ let second_window = mean(rise * (t_edge gt 759u) * (t_edge lt 762u)) * length(ri
 let accepted = (first_window gt 0.5) + (second_window gt 0.5)
 let refused = closures_r - accepted
 
+* hardened latches: time for the written node to reach its switching point, against the pulse
+* that writes it. the flip state is charged by go and emptied by done
+meas tran flip_set_write trig v(xdrv_c.go) val={vdd/2} rise=1 targ v(xdrv_c.flip_q) val={vdd/2} rise=1
+meas tran flip_set_pulse trig v(xdrv_c.go) val={vdd/2} rise=1 targ v(xdrv_c.go) val={vdd/2} fall=1
+meas tran flip_clear_write trig v(dn_c) val={vdd/2} rise=1 targ v(xdrv_c.flip_q) val={vdd/2} fall=1
+meas tran flip_clear_pulse trig v(dn_c) val={vdd/2} rise=1 targ v(dn_c) val={vdd/2} fall=1
+meas tran flip_q_start find v(xdrv_c.flip_q) at=301u
+meas tran flip_q_end find v(xdrv_c.flip_q) at=312.49u
+meas tran side_write trig v(xdrv_s.side_s) val={vdd/2} rise=1 targ v(xdrv_s.side_x) val={vdd/2} rise=1
+meas tran side_pulse trig v(xdrv_s.side_s) val={vdd/2} rise=1 targ v(xdrv_s.side_s) val={vdd/2} fall=1
+meas tran ended_write trig v(xdrv_c.win) val={vdd/2} rise=1 targ v(xdrv_c.ended_x) val={vdd/2} rise=1
+meas tran ended_pulse trig v(xdrv_c.win) val={vdd/2} rise=1 targ v(xdrv_c.win) val={vdd/2} fall=1
+let qb_mid_c = v(xdrv_c.qb) - (v(boot_c) + v(sws_c)) / 2
+meas tran float_write trig v(xdrv_c.setp) val={vdd/2} rise=1 targ qb_mid_c val=0 fall=1 td=299u
+meas tran float_pulse trig v(xdrv_c.setp) val={vdd/2} rise=1 targ v(xdrv_c.setp) val={vdd/2} fall=1
+meas tran tau_side trig v(hs) val={vdd/2} rise=1 targ v(hside) val={0.632*vdd} rise=1
+meas tran tau_ended trig v(hs) val={vdd/2} rise=1 targ v(hended) val={0.632*vdd} rise=1
+meas tran tau_float trig v(hs) val={vdd/2} rise=1 targ v(hfloat) val={0.632*vdd} rise=1
+let flip_set_write_ns = flip_set_write * 1e9
+let flip_set_pulse_ns = flip_set_pulse * 1e9
+let flip_set_ratio = flip_set_write / flip_set_pulse
+let flip_clear_write_ns = flip_clear_write * 1e9
+let flip_clear_pulse_ns = flip_clear_pulse * 1e9
+let flip_clear_ratio = flip_clear_write / flip_clear_pulse
+let flip_droop = flip_q_start - flip_q_end
+let side_write_ns = side_write * 1e9
+let side_pulse_ns = side_pulse * 1e9
+let side_ratio = side_write / side_pulse
+let ended_write_ns = ended_write * 1e9
+let ended_pulse_ns = ended_pulse * 1e9
+let ended_ratio = ended_write / ended_pulse
+let float_write_ns = float_write * 1e9
+let float_pulse_ns = float_pulse * 1e9
+let float_ratio = float_write / float_pulse
+let side_tau_ns = tau_side * 1e9
+let ended_tau_ns = tau_ended * 1e9
+let float_tau_ns = tau_float * 1e9
+let hardening_tau_ns = side_tau_ns
+if ended_tau_ns lt hardening_tau_ns
+  let hardening_tau_ns = ended_tau_ns
+end
+if float_tau_ns lt hardening_tau_ns
+  let hardening_tau_ns = float_tau_ns
+end
+
+* no strobe while lane r is held in reset
+let up = v(strobe_r) gt vdd/2
+let rise = (up[1,n-1] - up[0,n-2]) gt 0.5
+let strobes_reset = mean(rise * (t_edge gt 767.5u) * (t_edge lt 775u)) * length(rise)
+let strobes_reset = floor(strobes_reset + 0.5)
+
 * end sense: the contact flip outlasts its half period, so its current has ended; the separated
-* flip is cut short, so its current has not. each must hold to the end of the run
-meas tran ended_contact min v(ended_c) from=313u to=850u
-meas tran ended_separated max v(ended_s) from=302u to=850u
+* flip is cut short, so its current has not. each must hold from the window's close until the
+* strobe has fallen, after which ended is held low
+meas tran t_ended_from when v(xdrv_c.twin)={vdd/2} rise=1 td=312.5u
+meas tran t_ended_to when v(strobe_c)={vdd/2} fall=1 td=312.5u
+meas tran t_ended_s_from when v(flip_s)={vdd/2} fall=1 td=300u
+meas tran t_ended_s_to when v(strobe_s)={vdd/2} fall=1 td=300u
+* an empty interval gives a failing figure
+let held_c = (time ge t_ended_from) * (time le t_ended_to)
+let ended_contact = vecmin(v(ended_c) * held_c + 10 * (1 - held_c))
+if mean(held_c) * length(held_c) lt 2
+  let ended_contact = -1
+end
+let held_s = (time ge t_ended_s_from) * (time le t_ended_s_to)
+let ended_separated = vecmax(v(ended_s) * held_s - 10 * (1 - held_s))
+if mean(held_s) * length(held_s) lt 2
+  let ended_separated = 10
+end
 
 * the mirror step after the separated flip must leave the switch off
 let drive_s = v(swg_s) - v(sws_s)
@@ -272,5 +351,27 @@ echo "refused_flips = $&refused"
 echo "vgs_max_v = $&vgs_max"
 echo "undershoot_max_v = $&under_max"
 echo "boot_max_v = $&boot_max"
+echo "flip_write_ns = $&flip_set_write_ns"
+echo "flip_pulse_ns = $&flip_set_pulse_ns"
+echo "flip_write_ratio = $&flip_set_ratio"
+echo "flip_clear_write_ns = $&flip_clear_write_ns"
+echo "flip_clear_pulse_ns = $&flip_clear_pulse_ns"
+echo "flip_clear_ratio = $&flip_clear_ratio"
+echo "flip_state_start_v = $&flip_q_start"
+echo "flip_state_droop_v = $&flip_droop"
+echo "side_write_ns = $&side_write_ns"
+echo "side_pulse_ns = $&side_pulse_ns"
+echo "side_write_ratio = $&side_ratio"
+echo "ended_write_ns = $&ended_write_ns"
+echo "ended_pulse_ns = $&ended_pulse_ns"
+echo "ended_write_ratio = $&ended_ratio"
+echo "float_write_ns = $&float_write_ns"
+echo "float_pulse_ns = $&float_pulse_ns"
+echo "float_write_ratio = $&float_ratio"
+echo "side_tau_ns = $&side_tau_ns"
+echo "float_tau_ns = $&float_tau_ns"
+echo "ended_tau_ns = $&ended_tau_ns"
+echo "hardening_tau_ns = $&hardening_tau_ns"
+echo "strobes_in_reset = $&strobes_reset"
 .endc
 .end

@@ -70,6 +70,13 @@ xi2 xb OUT VDD VSS drv_inv
 cwx x VSS 2f
 .ends drv_rc
 
+* hardening: a kit poly resistor into a mim capacitor between a latch's own feedback and its state
+* node. ref is the capacitor's bottom plate and the resistor body
+.subckt drv_hold DRV X REF r=1000 c=12
+xr DRV X REF sky130_fd_pr__res_high_po w=0.35 l={r}
+xc X REF sky130_fd_pr__cap_mim_m3_1 w={c} l={c}
+.ends drv_hold
+
 .subckt driver VSTORE VSS IB FIRE_A FIRE_B FLIPEN CLAMPING VDDL_OK RST_N DONE LX SW_G SW_S BOOT FLIP FLIPB START SIDE ENDED STROBE
 
 * 5 nA reference for the long timers; 1 pF holds it against the kick of a starting sink
@@ -91,21 +98,25 @@ xaib fire_db rst armin_b VSTORE VSS drv_nor2
 xtaa armin_a armreq_a VSTORE VSS IB drv_dlyr k=1.35 cw=4.2 cl=4.2
 xtab armin_b armreq_b VSTORE VSS IB drv_dlyr k=1.35 cw=4.2 cl=4.2
 
-* a detector edge disarms its side 150 ns later, flip or not, so a refused edge is dropped
-xtfa fire_da fired_a VSTORE VSS drv_rc r=440 c=16
-xtfb fire_db fired_b VSTORE VSS drv_rc r=440 c=16
-xala fired_a rst arm_a_n arm_a VSTORE VSS drv_nor3
-xalb armreq_a arm_a arm_a_n VSTORE VSS drv_nor2
-xbla fired_b rst arm_b_n arm_b VSTORE VSS drv_nor3
-xblb armreq_b arm_b arm_b_n VSTORE VSS drv_nor2
+* arm outlasts its request by 150 ns, so the edge that drops the request still finds its side armed
+* and a refused edge is dropped. no latch, so arm follows the timers at any step
+xqra armreq_a armreq_a_n VSTORE VSS drv_inv
+xqrb armreq_b armreq_b_n VSTORE VSS drv_inv
+xtfa armreq_a_n disarm_a VSTORE VSS drv_rc r=440 c=16
+xtfb armreq_b_n disarm_b VSTORE VSS drv_rc r=440 c=16
+xala disarm_a arm_a VSTORE VSS drv_inv
+xalb disarm_b arm_b VSTORE VSS drv_inv
 
 * trigger pulse: an armed side's detector edge, until it disarms
 xtra fire_da arm_a trig_a_n VSTORE VSS drv_nand2
 xtrb fire_db arm_b trig_b_n VSTORE VSS drv_nand2
 xtrg trig_a_n trig_b_n trig VSTORE VSS drv_nand2
 
-* blanking: 50 us from the fall of flip, and from reset release
-xbli FLIPB rstn blank_in_n VSTORE VSS drv_nand2
+* blanking: 50 us from the fall of flip, and from reset release. it starts 20 ns after flip rises,
+* which lets go and the side pulse write their states well past the switching point
+xfll FLIP flip_late VSTORE VSS drv_rc r=60 c=16
+xflb flip_late flip_late_n VSTORE VSS drv_inv
+xbli flip_late_n rstn blank_in_n VSTORE VSS drv_nand2
 xblv blank_in_n blank_in VSTORE VSS drv_inv
 xtbl blank_in blankb VSTORE VSS IB drv_dlyr k=1.23 cw=6.6 cl=6.6
 
@@ -118,18 +129,29 @@ xien en en_n VSTORE VSS drv_inv
 xgo0 trig en go_n VSTORE VSS drv_nand2
 xgo1 go_n go VSTORE VSS drv_inv
 
-* flip latch, reset-dominant: done or reset clears it. flip rising blanks en, which ends go
-xfl0 DONE rst flip_qn flip_q VSTORE VSS drv_nor3
-xfl1 go flip_q flip_qn VSTORE VSS drv_nor2
+* flip state on a capacitor with no feedback: go charges it, done or reset empties it, and a 5 nA
+* leg drains it, so idle is its only dc state. flip rising blanks en, which ends go
+xfsp flip_q go_n VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfsd flip_q DONE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfsr flip_q rst VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfsk flip_q IB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xfsc flip_q VSS sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xfb0 flip_q FLIPB VSTORE VSS drv_inv wn=2 wp=4
 xfb1 FLIPB FLIP VSTORE VSS drv_inv wn=2 wp=4
 
-* side latch, set by an accepted side b edge, cleared by side a or reset
+* busy from an accepted edge until the strobe has fallen
+xbz0 tstb2 tstb2_n VSTORE VSS drv_inv
+xbz1 go FLIP tstb2_n idle VSTORE VSS drv_nor3
+
+* side, written at each accepted edge and held while busy, side a while idle
 xss0 trig_b_n en_n side_s VSTORE VSS drv_nor2
 xss1 trig_a_n en_n side_r VSTORE VSS drv_nor2
-xsl0 side_r rst side_qn side_q VSTORE VSS drv_nor3
-xsl1 side_s side_q side_qn VSTORE VSS drv_nor2
-xsb0 side_q sideb VSTORE VSS drv_inv
+xss2 side_s side_s_n VSTORE VSS drv_inv
+xsdp side_x side_s_n VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsdn side_x side_r VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsdi side_x idle VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xshd SIDE side_x VSS drv_hold r=5000 c=12
+xsb0 side_x sideb VSTORE VSS drv_inv
 xsb1 sideb SIDE VSTORE VSS drv_inv
 
 * delay line start 100 ns after the flip, once side has settled
@@ -144,24 +166,33 @@ xtwn FLIPB twin VSTORE VSS drv_rc r=440 c=16
 xts1 twin tstb1 VSTORE VSS drv_rc r=640 c=22
 xts2 tstb1 tstb2 VSTORE VSS drv_rc r=580 c=22
 xts3 tstb1 tstb1_n VSTORE VSS drv_inv
-xstb tstb1_n tstb2 STROBE VSTORE VSS drv_nor2
+* no strobe in reset
+xstb tstb1_n tstb2 rst STROBE VSTORE VSS drv_nor3
 
 * floating latch between boot and sw_s. the pull-downs are matched and cascoded, so a common-mode
 * step of sw_s injects alike into both sides. reset is held whenever flip is low.
-* the latch nmos outdrive the long pull-downs, so neither side is dragged far below sw_s
-xl1p qb q BOOT BOOT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the latch nmos outdrive the long pull-downs, so neither side is dragged far below sw_s.
+* qb rises only through the hardening network, whose capacitor and resistor body sit on sw_s so
+* that qb follows the switch's common-mode steps. q's pull-up is long so that the reset wins it
+* while qb is still low
+xl1p qbd q BOOT BOOT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xl1n qb q SW_S SW_S sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xl2p q qb BOOT BOOT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xlhd qbd qb SW_S drv_hold r=8000 c=8.5
+xl2p q qb BOOT BOOT sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xl2n q qb SW_S SW_S sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlcq q SW_S sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 xscn qb VSTORE sc VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsbn sc setp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xsbn sc setp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xrcn q VSTORE rc VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrbn rc FLIPB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xrbn rc FLIPB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * gate driver: a small pull-up turns the switch on over about 20 ns, which keeps the inrush into lx
-* and the common-mode step of sw_s soft; the pull-down turns it off in a few ns
-xgdp SW_G qb BOOT BOOT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xgdn SW_G qb SW_S SW_S sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* and the common-mode step of sw_s soft; the pull-down turns it off in a few ns. it reads q, which
+* the reset pulls down at once, because qb follows the reset only through the hardening resistor
+xqdp qd q BOOT BOOT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xqdn qd q SW_S SW_S sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgdp SW_G qd BOOT BOOT sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xgdn SW_G qd SW_S SW_S sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * bootstrap: 30 pF against the switch gate and the keeper resistor; three diode drops from the
 * store keep boot within 4.5 V of sw_s up to a 5.5 V store. each n-well sits on the boot side of
@@ -198,16 +229,20 @@ xxo1 lxhigh SIDE xo1 VSTORE VSS drv_nand2
 xxo2 lxhigh xo1 xo2 VSTORE VSS drv_nand2
 xxo3 SIDE xo1 xo3 VSTORE VSS drv_nand2
 xxo4 xo2 xo3 raw VSTORE VSS drv_nand2
-xraw raw raw_n VSTORE VSS drv_inv
 
-* ended latch, transparent from flip end until the window closes, cleared in reset
+* ended, written while the window is open and held until the strobe has fallen; low otherwise
 xtwi twin twin_n VSTORE VSS drv_inv
 xwin FLIPB twin_n win_n VSTORE VSS drv_nand2
 xwi1 win_n win VSTORE VSS drv_inv
 xels raw win els_n VSTORE VSS drv_nand2
-xelr raw_n win elr_n VSTORE VSS drv_nand2
-xel0 els_n ended_n ENDED VSTORE VSS drv_nand2
-xel1 elr_n ENDED rstn ended_n VSTORE VSS drv_nand3
+xelr raw win_n elr VSTORE VSS drv_nor2
+xelc FLIPB tstb2_n rstn eclr VSTORE VSS drv_nand3
+xedp ended_x els_n VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xedn ended_x elr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xedc ended_x eclr VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xehd ENDED ended_x VSS drv_hold r=5000 c=14
+xeb0 ended_x ended_n VSTORE VSS drv_inv
+xeb1 ended_n ENDED VSTORE VSS drv_inv
 
 * wire estimates, and the bootstrap capacitor's bottom plate over the substrate
 cwboot BOOT VSS 30f
@@ -215,4 +250,5 @@ cwbp SW_S VSS 0.5p
 cwlxs lxs VSS 2f
 cwq q VSS 2f
 cwqb qb VSS 2f
+cwqd qd VSS 2f
 .ends driver
