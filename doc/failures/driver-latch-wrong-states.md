@@ -4,7 +4,7 @@ The driver's store-domain state was held in cross-coupled gates: the flip latch 
 
 ## Failure on a short deck
 
-tests/cases/driver_long_step.sp runs one driver with its flip switch, the bias block and the harvester at contact, with `.option method=gear klu`, default charge tolerance, a 2 µs maximum step and no step pacing. Detector edges of 4.7 V in 3 ns arrive at both sides while FLIP_EN is low, so none of them may flip, and one armed edge arrives once FLIP_EN is high, followed by a 10 ns DONE 3 µs later. The operating point converged under KLU in every run (for the previous driver at tt through dynamic gmin stepping). tests/test_driver_long_step.py runs it at tt. The runs below used ngspice in the compatibility mode that sign-off sets (`ngbehavior=hsa`, one thread), the corners through the kit's corner files.
+tests/cases/driver_long_step.sp runs one driver with its flip switch, the bias block and the harvester at contact, with `.option method=gear klu`, default charge tolerance, a 2 µs maximum step and no step pacing. Detector edges of 4.7 V in 3 ns arrive at both sides while FLIP_EN is low, so none of them may flip, and one armed edge arrives once FLIP_EN is high, followed by a 10 ns DONE 3 µs later. The operating point converged under KLU in every run, at tt (previous driver) and slow_cold (both) through dynamic gmin stepping. tests/test_driver_long_step.py runs it at tt. The runs below used ngspice in the compatibility mode that sign-off sets (`ngbehavior=hsa`, one thread), the corners through the kit's corner files.
 
 | Corner | Driver | Maximum step | Flips | With FLIP_EN low | Edge to FLIP | Driver store current between events |
 |---|---|---|---|---|---|---|
