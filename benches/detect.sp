@@ -2,7 +2,6 @@ fogflip detection at a contact extremum of 1 hz motion, from 5 ms before it to 1
 
 .include $ROOT/circuits/fogflip_cosim.sp
 .include $ROOT/benches/harvester.sp
-.include $ROOT/benches/pacing.sp
 .include $ROOT/benches/reset_state.sp
 
 * icarus tracker, delayed by the maximum step so that its outputs never truncate a step
@@ -10,11 +9,6 @@ fogflip detection at a contact extremum of 1 hz motion, from 5 ms before it to 1
 
 * 1 hz motion, started 5 ms before contact, so the contact extremum falls at 5 ms
 xharv ha hb harvester freq=1 delay=-0.995
-
-* step pacing around the rise trip of the contact-side detector, which ha crosses slowly at 1 Hz
-* With a ring period of 1 us the steps fell on one phase of the ring, which then looked flat, and
-* a latch jumped with the leg at the window's centre; the pacer's 0.77 us divides no step.
-xpace_a ha pacer
 
 lflip ha lxi 1m
 rflip lxi lx 20
@@ -47,8 +41,7 @@ rrst rst_src rst_n 10k
 xdut ha hb lx vstore_pin 0 vref pg flip_en rst_n fogflip_cosim
 cpg pg 0 1p
 
-* a tight charge tolerance, so that no latch changes state inside one long step
-.option method=gear chgtol=1e-16 trtol=1
+.option method=gear klu
 .save v(ha) v(hb) i(lflip) v(vstore_pin) v(xdut.fire_a) v(xdut.fire_b) v(xdut.flip) v(xdut.done_h)
 + v(xdut.strobe) v(xdut.ca0) v(xdut.ca1) v(xdut.ca2) v(xdut.ca3) v(xdut.ca4) v(xdut.ca5)
 + v(xdut.cb0) v(xdut.cb1) v(xdut.cb2) v(xdut.cb3) v(xdut.cb4) v(xdut.cb5)

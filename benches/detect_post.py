@@ -9,7 +9,9 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import figures  # noqa: E402
+import start_check  # noqa: E402
 
 CODE_BITS = 6
 NAMES = ["ha", "hb", "inductor", "store", "fire_a", "fire_b", "flip", "done", "strobe"] + [
@@ -22,13 +24,21 @@ REVERSAL = 5e-3
 
 def main():
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+    start_check.check_log(workdir / "run.log")
     times, columns = figures.read_columns(workdir / "detect.txt", NAMES)
     pulses = figures.flip_pulses(times, columns["inductor"])
     wrong = figures.inconsistent_events(times, columns, columns["store"], pulses)
     if wrong:
         raise ValueError("the solution is not consistent: " + "; ".join(wrong))
     harvester = [a - b for a, b in zip(columns["ha"], columns["hb"])]
+    store = sorted(columns["store"])[len(times) // 2]
+    windows = figures.hold_windows(
+        figures.edges(times, columns["flip"], store / 2),
+        figures.edges(times, columns["strobe"], store / 2, rising=False),
+        times[-1],
+    )
     print(f"flips = {len(pulses)}")
+    print(f"hold_step_ns = {figures.largest_step(times, windows) * 1e9:.1f}")
     print(f"drop_v = {figures.detection_drop(times, harvester, columns['inductor'], REVERSAL):.4f}")
     return 0
 

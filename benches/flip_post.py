@@ -10,6 +10,8 @@ import figures  # noqa: E402
 
 NAMES = ["ha", "hb", "lx", "inductor", "boot", "sws", "swg"]
 RUNS = {"contact": "flip_contact.txt", "separated": "flip_separated.txt"}
+RESET_RUN = "flip_reset.txt"
+RESET_NAMES = NAMES + ["strobe", "rst_n", "flip", "store"]
 
 # the harvester voltage after a flip is read this long after its pulse ends
 SETTLE = 1e-6
@@ -52,6 +54,36 @@ def largest(runs):
     return found
 
 
+def reset_figures(times, columns):
+    """The run with RST_N pulled low mid-flip: the inductor current when reset is asserted, the
+    extreme LX and leg voltages from then on, and the STROBE edges while reset is held."""
+    figures.check_trace(times, *(columns[name] for name in RESET_NAMES))
+    high = max(columns["rst_n"])
+    if high <= 0:
+        raise ValueError("rst_n never rises")
+    falls = figures.edges(times, columns["rst_n"], high / 2, rising=False)
+    if not falls:
+        raise ValueError("reset is never asserted again")
+    asserted = falls[-1]
+    half = [value - store / 2 for value, store in zip(columns["flip"], columns["store"])]
+    flips = figures.edges(times, half, 0.0)
+    if not flips or flips[0] > asserted:
+        raise ValueError("reset is asserted before any flip")
+    after = [index for index, time in enumerate(times) if time >= asserted]
+    legs = [columns[name][index] for name in ("ha", "hb") for index in after]
+    lx = [columns["lx"][index] for index in after]
+    half = [value - store / 2 for value, store in zip(columns["strobe"], columns["store"])]
+    strobes = figures.edges(times, half, 0.0)
+    return {
+        "reset_current_ma": abs(figures.interpolate(times, columns["inductor"], asserted)) * 1e3,
+        "reset_lx_max_v": max(lx),
+        "reset_lx_min_v": min(lx),
+        "reset_leg_max_v": max(legs),
+        "reset_leg_min_v": min(legs),
+        "strobes_in_reset": sum(1 for strobe in strobes if strobe > asserted),
+    }
+
+
 def main():
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
@@ -74,6 +106,13 @@ def main():
             unmeasured.append(f"eta_{side}: {error}")
     for name, value in extremes.items():
         print(f"{name} = {value:.3f}")
+    try:
+        reset = reset_figures(*figures.read_columns(workdir / RESET_RUN, RESET_NAMES))
+    except (OSError, ValueError) as error:
+        unmeasured.append(f"reset run: {error}")
+    else:
+        for name, value in reset.items():
+            print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}")
     if unmeasured:
         sys.stderr.write("flip bench: " + "; ".join(unmeasured) + "\n")
         return 1

@@ -15,13 +15,15 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
 import figures  # noqa: E402
+import start_check  # noqa: E402
 
 FREQUENCY = 200.0
 CYCLE = 8
 STORE = 5.0
 FLIP_WINDOW = 200e-6
-MAX_STEP = 2e-6
+MAX_STEP = 5e-6
 SETTLE = 1e-6
 
 # node: (deck expression, what it is)
@@ -59,15 +61,12 @@ def deck(header, netlist, flip_enable, stop, waves, extra=""):
 .include {netlist}
 .include {ROOT}/benches/harvester.sp
 .include {ROOT}/benches/reset_state.sp
-.include {ROOT}/benches/pacing.sp
 
 * icarus tracker, delayed by the maximum step so that its outputs never truncate a step
 .model tracker_vvp d_cosim(simulation="ivlng" delay={MAX_STEP:g} sim_args=["./tracker_cosim.vvp"])
 
 * harvester at rest at contact, off-chip inductor with its winding capacitance and a board snubber
 xharv ha hb harvester freq={FREQUENCY}
-xpace_a ha pacer
-xpace_b hb pacer
 {extra}lflip ha lxi 1m
 rflip lxi lx 20
 cwind ha lx 5p
@@ -92,8 +91,7 @@ rrst rst_src rst_n 10k
 xdut ha hb lx vstore_pin 0 vref pg flip_en rst_n fogflip_cosim
 cpg pg 0 1p
 
-* a tight charge tolerance, so that no latch changes state inside one long step
-.option method=gear chgtol=1e-16 trtol=1
+.option method=gear klu
 .tran {MAX_STEP:g} {stop:g}
 .control
 save {saves} i(vstore) i(lflip)
@@ -121,6 +119,14 @@ def flip_figures(times, columns, cycle):
     start, end = contact_pulses[0]
     harvester = [a - b for a, b in zip(columns["ha"], columns["hb"])]
     return flips, figures.flip_efficiency(times, harvester, start, end + SETTLE)
+
+
+def hold_step(times, columns):
+    """Longest step of a deck while a hardened latch of the driver holds a state."""
+    store = sorted(columns["vstore"])[len(times) // 2]
+    rises = figures.edges(times, columns["flip"], store / 2)
+    falls = figures.edges(times, columns["strobe"], store / 2, rising=False)
+    return figures.largest_step(times, figures.hold_windows(rises, falls, times[-1]))
 
 
 def run(workdir, name, text):
@@ -157,8 +163,14 @@ def main(argv):
         if job.wait() != 0:
             sys.stderr.write(f"ngspice failed on the {key} deck; see {workdir}/gain_{key}.log\n")
             return 1
+    for key in jobs:
+        try:
+            start_check.check_log(workdir / f"gain_{key}.log")
+        except (OSError, ValueError) as error:
+            sys.stderr.write(f"{error}\n")
+            return 1
 
-    waves = {}
+    waves, steps = {}, {}
     for key in jobs:
         times, columns = figures.read_columns(workdir / f"gain_{key}.txt", names)
         if times[-1] < window_stop:
@@ -170,7 +182,9 @@ def main(argv):
             sys.stderr.write(f"the {key} deck's solution is not consistent: " + "; ".join(wrong) + "\n")
             return 1
         waves[key] = (times, columns)
+        steps[key] = hold_step(times, columns)
 
+    print(f"hold_step_ns = {max(steps.values()) * 1e9:.1f}")
     if heavy:
         flips, eta = flip_figures(*waves["flip"], cycle)
         print(f"flips = {flips}")

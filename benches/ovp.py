@@ -11,10 +11,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "scripts"))
 import figures  # noqa: E402
 
-# beside the whole-circuit tolerances the decks need reltol=1e-4 and a 1 us maximum step. with a
-# longer step, or without reltol, ngspice accepted the flip latch set within a few ns of a detector
-# edge while clamping
-MAX_STEP = 1e-6
+MAX_STEP = 5e-6
 PARALLEL = 2
 
 # runs
@@ -149,14 +146,11 @@ def deck(name, header, netlist):
 .include {header}
 .include {netlist}
 .include {ROOT}/benches/harvester.sp
-.include {ROOT}/benches/pacing.sp
 {state}
 * icarus tracker, delayed by the maximum step so that its outputs never truncate a step
 .model tracker_vvp d_cosim(simulation="ivlng" delay={MAX_STEP:g} sim_args=["./tracker_cosim.vvp"])
 
-{case['harvester']}xpace_a ha pacer
-xpace_b hb pacer
-lflip ha lxi 1m
+{case['harvester']}lflip ha lxi 1m
 rflip lxi lx 20
 cwind ha lx 5p
 rcore ha lx 1meg
@@ -178,8 +172,7 @@ rrst rst_src rst_n 10k
 xdut ha hb lx vstore_pin 0 vref pg flip_en rst_n fogflip_cosim
 cpg pg 0 1p
 
-* tight charge and relative tolerances, so that no latch changes state inside one long step
-.option method=gear chgtol=1e-16 trtol=1 reltol=1e-4
+.option method=gear klu
 .control
 save {' '.join(expression for _, expression in PROBES if expression.startswith('v('))} i(lflip)
 {run}wrdata ovp_{name}.txt {' '.join(expression for _, expression in PROBES)}
@@ -262,7 +255,10 @@ def run_figures(times, columns):
     """Peak store, ratings, flips and the events with no cause, of one run."""
     store = columns["vstore"]
     wrong = wrong_events(times, columns)
+    rises = logic_edges(times, columns["flip"], store, STORE_FLOOR)
+    falls = logic_edges(times, columns["strobe"], store, STORE_FLOOR, rising=False)
     return {
+        "hold_step_ns": figures.largest_step(times, figures.hold_windows(rises, falls, times[-1])) * 1e9,
         "vstore_max_v": max(store),
         "top_vsg_a_max_v": max(v - g for v, g in zip(store, columns["ga"])),
         "top_vsg_b_max_v": max(v - g for v, g in zip(store, columns["gb"])),
@@ -353,6 +349,7 @@ def main():
     print(f"vstore_max_v = {total['vstore_max_v']:.4f}")
     for name, result in results.items():
         print(f"vstore_max_{name}_v = {result['vstore_max_v']:.4f}")
+    print(f"hold_step_ns = {total['hold_step_ns']:.1f}")
     for figure in ("top_vsg_a_max_v", "top_vsg_b_max_v", "boot_max_v", "boot_sws_max_v", "switch_vgs_max_v",
                    "leg_a_max_v", "leg_b_max_v", "lx_max_v"):
         print(f"{figure} = {total[figure]:.3f}")

@@ -30,8 +30,7 @@ rrst rst_src rst_n 10k
 xdut ha hb lx vstore_pin 0 vref pg flip_en rst_n fogflip
 cpg pg 0 1p
 
-* a tight charge tolerance, so that no latch changes state inside one long step
-.option method=gear chgtol=1e-16 trtol=1
+.option method=gear klu
 .save i(vstore) v(vstore_pin) v(xdut.xbr.ga) v(xdut.xbr.gb) v(xdut.boot) v(xdut.sw_s) v(ha) v(hb) v(xdut.vddl)
 .control
 tran 10u 40m

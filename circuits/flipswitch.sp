@@ -16,11 +16,15 @@ xdnw VSS VSTORE sky130_fd_pr__model__parasitic__diode_ps2dn area=2400 perim=200
 * gate drive droop less than 5% over a 12 us flip, with the low resistor corner at 70 C
 xrgs SW_G SW_S SW_S sky130_fd_pr__res_high_po w=0.35 l=10000
 
-* clamp diodes take the inductor current left at switch-off, up to about 10 mA. both are drain
+* clamp diodes take the inductor current left at switch-off. a reset in the middle of a contact flip
+* opens the switch near the ring's peak of about 13 mA, so each clamp is two drain junctions, which
+* keep lx within 0.91 v below ground and 1.22 v above the store at 13 mA (tt). they are drain
 * junctions of off devices, because the kit's pd2nw_11v0 diode stops ngspice's transient once it
 * conducts and its pw2nd_11v0 diode stalls the step under tight tolerances
-xdlo LX VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=100 as=11.6 pd=40 ps=22
-xdhi LX VSTORE VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=100 as=11.6 pd=40 ps=22
+xdlo1 LX VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=100 as=11.6 pd=40 ps=22
+xdlo2 LX VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=100 as=11.6 pd=40 ps=22
+xdhi1 LX VSTORE VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=100 as=11.6 pd=40 ps=22
+xdhi2 LX VSTORE VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=100 as=11.6 pd=40 ps=22
 
 * dummy drain on ha matches the switch drain that hb carries
 xdum HA VSS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=250 l=0.5 nf=10 ad=72.5 as=72.5 pd=60 ps=60

@@ -68,6 +68,7 @@ def run(fire=FIRE, flip_delay=0.52e-6, done_early=0.0, codes_a=(28, 20), codes_b
 
 
 def write(path, times, columns):
+    (path.parent / "run.log").write_text("Using KLU as Direct Linear Solver\n")
     with open(path, "w") as handle:
         for index, time in enumerate(times):
             handle.write(" ".join(f"{time:.12e} {columns[name][index]:.12e}" for name in detect_post.NAMES) + "\n")
@@ -92,6 +93,8 @@ def test_one_flip_and_its_drop(tmp_path, monkeypatch, capsys):
     printed = figures_of(tmp_path, monkeypatch, capsys)
     assert printed["flips"] == "1"
     assert float(printed["drop_v"]) == pytest.approx(0.2000, abs=2e-4)
+    # the flip and its strobe lie in the 100 ns steps
+    assert float(printed["hold_step_ns"]) == pytest.approx(100.0, abs=0.5)
     printed = figures_of(tmp_path, monkeypatch, capsys, fire=9.5e-3)
     assert float(printed["drop_v"]) == pytest.approx(0.4500, abs=2e-4)
 
@@ -135,6 +138,17 @@ def test_a_missing_or_garbled_file_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     with pytest.raises(OSError):
         detect_post.main()
+    (tmp_path / "run.log").write_text("Using KLU as Direct Linear Solver\n")
+    with pytest.raises(OSError):
+        detect_post.main()
     (tmp_path / "detect.txt").write_text(" 0 1 0 x 0 1\n 1 1 1 1 1 1\n")
+    with pytest.raises(ValueError):
+        detect_post.main()
+
+
+def test_a_run_started_by_the_transient_fallback_is_rejected(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    write(tmp_path / "detect.txt", *run())
+    (tmp_path / "run.log").write_text("Using KLU as Direct Linear Solver\nNote: Transient op started\n")
     with pytest.raises(ValueError):
         detect_post.main()

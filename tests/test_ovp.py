@@ -244,11 +244,11 @@ def test_the_empty_run_must_reach_power_good_and_run_past_it(tmp_path):
         ovp.case_figures(tmp_path, "empty")
 
 
-def test_every_deck_runs_with_the_tight_tolerances():
+def test_every_deck_runs_with_gear_and_klu():
     for name in ovp.CASES:
         text = ovp.deck(name, "header.spice", "cells.spice")
-        assert ".option method=gear chgtol=1e-16 trtol=1 reltol=1e-4" in text
-        assert "xtrtol" not in text and "klu" not in text
+        assert ".option method=gear klu" in text
+        assert "chgtol" not in text and "pacer" not in text
         assert f"wrdata ovp_{name}.txt" in text
 
 
@@ -263,3 +263,15 @@ def test_the_1hz_harvester_starts_where_the_bridge_holds_it():
     assert plate + gap * (200 + plate * (5.5 / 0.45 - 1)) == pytest.approx(-(ovp.STORE_START + 0.25))
     assert f".ic v(ha)=-0.25 v(hb)={ovp.STORE_START} " in text
     assert "delay=-0.995" in text
+
+
+def test_hold_step_reads_the_longest_step_while_a_flip_holds():
+    times, columns = base()
+    flip(times, columns, 2e-6, 2.5e-6, 9.4e-6 - 3e-9, 9.4e-6)
+    high(times, columns["strobe"], 10e-6, 10.4e-6, STORE)
+    # a 300 ns step inside the flip, and a 1 us step before it that no latch holds across
+    keep = [index for index, time in enumerate(times)
+            if not (5e-6 < time < 5.3e-6 - 1e-12) and not (0.5e-6 < time < 1.5e-6 - 1e-12)]
+    times = [times[index] for index in keep]
+    columns = {name: [column[index] for index in keep] for name, column in columns.items()}
+    assert ovp.run_figures(times, columns)["hold_step_ns"] == pytest.approx(300.0, abs=1.5)
