@@ -75,6 +75,7 @@ echo "code_a = $&code_a"
 * its ring after flip rises
 meas tran flip_rise when v(xdut.flip)=2.5 rise=1
 let reset_time = flip_rise + 3.7u
+set reset_time = $&reset_time
 
 alterparam side=1
 reset
@@ -87,12 +88,12 @@ let code_b = (v(xdut.cb0)[last] gt half) + 2 * (v(xdut.cb1)[last] gt half) + 4 *
 echo "code_b = $&code_b"
 
 alterparam side=0
-alterparam reset_at=$&reset_time
+alterparam reset_at=$reset_time
 reset
 run
 wrdata flip_reset.txt v(ha) v(hb) v(lx) i(lflip) v(xdut.boot) v(xdut.sw_s) v(xdut.sw_g) v(xdut.strobe)
 + v(rst_n) v(xdut.flip) v(vstore_pin)
-let reset_at_us = reset_time * 1e6
+let reset_at_us = $reset_time * 1e6
 echo "reset_at_us = $&reset_at_us"
 .endc
 .end

@@ -172,3 +172,38 @@ The landed blocks were read as netlists and the flip path was simulated in short
      - minor
      - The flip at reset release is gone with F5.
      - gain bench, leg_max_v and leg_min_v at tt, slow_cold and fast_hot; overvoltage bench (pending)
+   * - F14
+     - A driver latch was accepted in its other state after a step longer than a detector's regeneration: flips with no detector edge, flips ended with no DONE, in every gain deck and 7 of 24 detection seeds.
+     - serious
+     - No driver state between events is held by feedback alone. Arm is a timer, the flip state is charge on a MIM capacitor that a 5 nA leg drains to its idle value, and SIDE, ENDED and the floating latch are forced idle by a level and hardened with a kit poly resistor into a MIM capacitor (1.45 µs or more at fast_hot), their set and reset driving the capacitor node directly. doc/failures/driver-latch-wrong-states.md.
+     - driver bench, rows driver_flip_write, driver_flip_clear, driver_side_write, driver_ended_write and driver_float_write at tt, slow_cold and fast_hot; tests/test_driver_long_step.py (a 2 µs step); the gain bench at tt, slow_cold and fast_hot and the detection bench at 8 seeds a corner, each run checked for events without their cause (signoff run)
+   * - F15
+     - The detection bench's step pacing never engaged at its 10 µs maximum step.
+     - serious
+     - The pacing is removed from every deck, and so is the tight charge tolerance. Each whole-circuit deck prints its longest step while a hardened latch holds a state (hold_step_ns), which stays below the shortest hardening time constant at fast_hot. doc/failures/whole-circuit-step-pacing.md.
+     - gain, detection and overvoltage benches, hold_step_ns at every corner and seed (signoff run)
+   * - F16
+     - With VREF absent, PG and VDDL_OK followed the store while VDDL was 12 mV.
+     - serious
+     - A presence check on VREF and a reference-free floor on VDDL in the LDO hold VDDL_OK, and so PG, low while VREF is absent or far low. doc/failures/coldstart-reference-absent.md.
+     - cold-start benches with VREF held at 0 V for 20 ms and with VREF at 0.9 V, rows late_reference_pg, late_reference_pg_early, late_reference_ok_early, low_reference_pg and low_reference_ok at tt, slow_cold and fast_hot
+   * - F17
+     - CI took 3783 s on 8 cores, half of its limit, before layout, the model and the overvoltage bench joined it.
+     - serious
+     - F14 first, then KLU in every transient deck that the co-simulated tracker runs, default tolerances, no pacing, a 5 µs step in the gain and overvoltage decks, and boundary cells of the co-simulated tracker no larger than its output cells, with MIM loads for the pin capacitance. A run whose operating point falls back to a transient start is rejected (benches/start_check.py).
+     - the README's table of bench times and CI's own time (ci-time in signoff/pending while over 30 minutes)
+   * - F18
+     - With RST_N pulled low mid-flip the switch opened at -10.9 mA, above the 10 mA for which the LX clamp junctions were sized.
+     - minor
+     - Each LX clamp is two drain junctions, sized for the 13 mA peak of a contact ring.
+     - flip deck (make flip), its reset run, printing the current at reset and the extreme LX and leg voltages after it
+   * - F19
+     - With RST_N low, ENDED glitched and STROBE fired.
+     - minor
+     - STROBE is gated by reset.
+     - driver bench, row driver_strobe_reset at tt, slow_cold and fast_hot; flip deck, strobes_in_reset
+   * - F20
+     - The detector's own rows ran their 8 seeds at tt only.
+     - minor
+     - The rows name all three corners.
+     - detector bench, rows detector_rise, detector_fall and detector_delay at 8 seeds a corner (signoff run)

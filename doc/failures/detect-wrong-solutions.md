@@ -25,3 +25,5 @@ With the deglitched driver and the detector that trips below ground, a 1 µs ste
 Fix: the bench paces its step as the other whole-circuit decks do, with the pacer's window centred on the contact-side detector's rise trip (centre -70 mV, width 30 mV), and keeps a 10 µs maximum step and `chgtol=1e-16 trtol=1` elsewhere. Seed 8 at tt then flipped 0.52 µs after FIRE_A, ended on DONE and stepped only code A, in 199 s. The post script also rejects a run in which a flip starts without a detector edge 0.2 to 2 µs before it, ends without DONE, or carries inductor current without FLIP, or in which a code changes without a strobe or both codes change at one strobe, so a wrong solution fails the run instead of giving figures.
 
 The fix did not hold everywhere. Over 8 seeds at each corner with the bench in the sign-off configuration (schematic, the CI run of `signoff run`), seven runs held wrong solutions that the post script rejected: tt seed 8, slow_cold seeds 3, 5, 7 and 8 and fast_hot seed 3, each a flip with no detector edge (once 30 ns after it) that ended about 50 ns later with no DONE, between 9.97 and 13.79 ms. fast_hot seed 4 had not finished after 40 minutes. These are the slow runs: on a machine loaded fourfold the same seeds had taken 8 to 14 minutes of one thread without finishing, against 3 minutes for the nominal run. The gain bench shows the same kind of event (doc/failures/gain-wrong-solutions.md).
+
+The cause was the driver's latches, which held their idle state by feedback alone (doc/failures/driver-latch-wrong-states.md). With the hardened driver the bench runs at a 10 µs maximum step with KLU, default tolerances and no pacing, and all 24 seeds were consistent (schematic, `signoff sim signoff/fogflip.toml detect --corner CORNER`): one flip each, drop_v 0.159 to 0.187 V at tt, 0.155 to 0.190 V at slow_cold and 0.084 to 0.102 V at fast_hot, in 3.5 to 6 minutes of wall time for eight seeds at once.

@@ -16,4 +16,4 @@ Schematic runs of the gain bench (`signoff sim signoff/fogflip.toml gain`), eigh
 
 The steps before each edge were 20 to 40 ns, held there by the pacing, so the long-step cause of doc/failures/tools-ngspice-latch-jumps.md does not explain these: FIRE rose by 4.6 V within one step of 2 to 4 ns, and the next solution had the flip latch set. The gain runs of the detector that tripped at +40 mV were not clean either. Their waveforms at tt (the runs behind the gain of 1.4513), read again for inductor current, hold a flip in the reference deck at 10.092 ms, which no check then read; the slow_cold and fast_hot reference decks hold none.
 
-Not fixed. The gain rows stand in signoff/pending with no figure, because a run with such an event gives none. The detection bench shows the same at seven of its 24 seeds (doc/failures/detect-wrong-solutions.md). Runs of the reference deck alone with 200 fF on each node of the flip latch, with `itl4=100` and with `reltol=1e-4` were started and stopped before their end, so nothing is known of them; an earlier table in doc/failures/tools-ngspice-latch-jumps.md found `itl4=100` of no help. Next: find which Newton iterate throws the latch at the detector's edge (ngspice's step trace around one event, replayed from a saved state), then choose between a numerical setting and a physically heavier latch.
+Fixed at the cause, in the driver, whose latches held their idle state by feedback alone (doc/failures/driver-latch-wrong-states.md). With the hardened driver, KLU, default tolerances, no step pacing and a 5 µs maximum step, the gain bench ran consistent at every corner (schematic, `signoff sim signoff/fogflip.toml gain --corner CORNER`): gain 1.4655, 1.4667 and 1.4677, eta_contact 0.8806, 0.8832 and 0.8784, two timely flips in the eighth cycle, at tt, slow_cold and fast_hot, both decks free of events without their cause. Before that fix the gain rows stood in signoff/pending with no figure. The detection bench shows the same at seven of its 24 seeds (doc/failures/detect-wrong-solutions.md). Runs of the reference deck alone with 200 fF on each node of the flip latch, with `itl4=100` and with `reltol=1e-4` were started and stopped before their end, so nothing is known of them; an earlier table in doc/failures/tools-ngspice-latch-jumps.md found `itl4=100` of no help. Next: find which Newton iterate throws the latch at the detector's edge (ngspice's step trace around one event, replayed from a saved state), then choose between a numerical setting and a physically heavier latch.
