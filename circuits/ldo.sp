@@ -93,6 +93,9 @@ xmsh VDDL ovp VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=4 ad=0.1218 as=0.121
 * good-rail comparator, trips at 1.61 to 1.65 V on the rail
 * nine units against one set the trip
 xmk1 ak1 VREF tailok VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* rail floor without the reference: a copy of the vref unit on the bias diode keeps the rail from
+* being good below 0.8 to 1.2 V whatever vref does; beside 1.2 V of vref it carries a few ppm of the tail
+xmkf ak1 IB_LDO tailok VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmk2 okn fb tailok VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 m=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpk1 ak1 ak1 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpk2 okn ak1 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -100,11 +103,31 @@ xpk2 okn ak1 VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 
 xpok okp okn VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnok1 okp okn nok VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xnok2 nok okn VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-* vddl_ok needs bias_ok as well, minimum nand
+* reference present, trips at 1.02 to 1.09 V of vref
+* The trip is the bias diode's drop plus that of the vref unit less that of the wide short device.
+* That device sits deep in weak inversion, where the gate drop falls fastest with temperature, so
+* the trip moves by 70 mV from slow_cold to fast_hot; a trip made of plain gate drops moves by 0.3 V
+* and cannot tell 0.9 V from 1.2 V.
+* six long minimum units in series, under 0.2 nA of tail
+xrt1 rtail IB_LDO rt1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrt2 rt1 IB_LDO rt2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrt3 rt2 IB_LDO rt3 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrt4 rt3 IB_LDO rt4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrt5 rt4 IB_LDO rt5 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrt6 rt5 IB_LDO VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=20 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrc rm VREF rtail VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrd refok IB_LDO rtail VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+xrpm rm rm VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrpo refok rm VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* vddl_ok needs bias_ok and the reference as well, minimum nand
+* refok sits between 0 and 0.7 V while vref is low, which the stacked pull-down tolerates
 xpa1 okb okp VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpa2 okb BIAS_OK VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpa3 okb refok VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xna1 okb okp na VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xna2 na BIAS_OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xna2 na BIAS_OK nb VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xna3 nb refok VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * output stage drives the sequencer reset and the wire
 xpout VDDL_OK okb VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnout VDDL_OK okb VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -115,4 +138,5 @@ cw_vddl_ok VDDL_OK VSS 50f
 cw_gate gate VSS 5f
 cw_fb fb VSS 5f
 cw_y y VSS 5f
+cw_refok refok VSS 5f
 .ends ldo
