@@ -33,14 +33,30 @@ Benches coldstart_late (VREF held at 0 V for 20 ms, then stepped to 1.2 V in 10 
 
 | Figure | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| late: PG early (ms) | 0 | | |
-| late: VDDL_OK early (ms) | 0 | | |
-| late: store when VREF arrives (V) | 0.887 | | |
-| late: power-good after VREF arrives (ms) | 5.596 | | |
-| late: VDDL at power-good (V) | 1.716 | | |
-| low: PG early (ms) | 0 | | |
-| low: VDDL_OK early (ms) | 0 | | |
-| low: highest store (V) | 4.085 | | |
-| low: highest VDDL (V) | 1.374 | | |
+| late: PG early (ms) | 0 | 0 | 0 |
+| late: VDDL_OK early (ms) | 0 | 0 | 0 |
+| late: store when VREF arrives (V) | 0.887 | 0.949 | 0.819 |
+| late: power-good after VREF arrives (ms) | 5.596 | 8.646 | 4.492 |
+| late: VDDL at power-good (V) | 1.716 | 1.756 | 1.685 |
+| low: PG early (ms) | 0 | 0 | 0 |
+| low: VDDL_OK early (ms) | 0 | 0 | 0 |
+| low: highest store (V) | 4.085 | 4.079 | 4.091 |
+| low: highest VDDL (V) | 1.374 | 1.458 | 1.368 |
 
 In the run with VREF at 0.9 V at tt the store settles on the clamp at 4.05 V by 5 ms and VDDL at 1.36 V by 10 ms, above the 1.22 V at which the good-rail comparator alone would have reported it good.
+
+While VREF was absent the store sat at 0.77 to 1.06 V at slow_cold and 0.59 to 0.94 V at fast_hot, with PG and VDDL_OK at 0 V. CLAMPING fell 0.43 to 0.46 ms after VREF arrived, and VDDL_OK rose 0.2 to 0.5 ms after VDDL passed 1.6 V. Each late run took 8 to 15 minutes of one thread and each low run 11 to 15 minutes, on a loaded machine.
+
+The blocks and benches that the change could reach were rerun with it (`signoff sim` at each corner, schematic). Only the figures that hinge on the LDO moved, and those by little.
+
+| Figure | tt | slow_cold | fast_hot | Before, tt / slow_cold / fast_hot |
+|---|---|---|---|---|
+| clamp_onset (V) | 5.334 | 5.330 | 5.351 | 5.334 / 5.330 / 5.351 |
+| clamp_stability (deg) | 87.7 | 87.6 | 87.7 | 87.7 / 87.6 / 87.7 |
+| ldo_stability (deg) | 73.6 | 50.4 | 90.7 | 73.6 / 50.4 / 90.7 |
+| startup ready | 1 | 1 | 1 | 1 / 1 / 1 |
+| pg_time (ms) | 6.007 | 8.825 | 4.990 | 6.006 / 8.824 / 4.996 |
+| vddl_at_pg (V) | 1.716 | 1.752 | 1.695 | 1.715 / 1.750 / 1.693 |
+| iq (nA) | 49.986 | | | 49.72 |
+
+The quiescent current rose by 0.27 nA, the presence comparator's tail, and stays 0.014 nA inside the 50 nA stretch.
