@@ -2,14 +2,11 @@ fogflip cold start from an empty, unloaded 22 nf store under 200 hz drive
 
 .include $ROOT/circuits/fogflip_cosim.sp
 .include $ROOT/benches/harvester.sp
-.include $ROOT/benches/pacing.sp
 
 * icarus tracker, delayed by the maximum step so that its outputs never truncate a step
 .model tracker_vvp d_cosim(simulation="ivlng" delay=10u sim_args=["$ROOT/build/logic/tracker_cosim.vvp"])
 
 xharv ha hb harvester freq=200
-xpace_a ha pacer
-xpace_b hb pacer
 lflip ha lxi 1m
 rflip lxi lx 20
 cwind ha lx 5p
@@ -32,13 +29,12 @@ rrst rst_src rst_n 10k
 xdut ha hb lx vstore_pin 0 vref pg flip_en rst_n fogflip_cosim
 cpg pg 0 1p
 
-* a tight charge tolerance, so that no latch changes state inside one long step
-.option method=gear chgtol=1e-16 trtol=1
-.save v(vstore_pin) v(pg) i(lflip) v(xdut.vddl_ok) v(xdut.vddl)
+.option method=gear klu
+.save v(vstore_pin) v(pg) i(lflip) v(xdut.vddl_ok) v(xdut.vddl) v(xdut.flip) v(xdut.strobe)
 .control
 * the run stops once power-good is high, which needs the store above 4.5 v
 stop when v(pg) > 4.5
 tran 10u 60m
-wrdata coldstart.txt v(vstore_pin) v(pg) i(lflip) v(xdut.vddl_ok) v(xdut.vddl)
+wrdata coldstart.txt v(vstore_pin) v(pg) i(lflip) v(xdut.vddl_ok) v(xdut.vddl) v(xdut.flip) v(xdut.strobe)
 .endc
 .end

@@ -6,7 +6,6 @@ fogflip cold start from an empty 22 nf store with the reference held at ground f
 * icarus tracker, delayed by the maximum step so that its outputs never truncate a step
 .model tracker_vvp d_cosim(simulation="ivlng" delay=10u sim_args=["$ROOT/build/logic/tracker_cosim.vvp"])
 
-* no step pacing: the driver is held in reset while VDDL_OK is low, which is all of this run
 * but the last few tenths of a millisecond before power-good, and no figure counts flips
 xharv ha hb harvester freq=200
 lflip ha lxi 1m
@@ -32,13 +31,12 @@ rrst rst_src rst_n 10k
 xdut ha hb lx vstore_pin 0 vref pg flip_en rst_n fogflip_cosim
 cpg pg 0 1p
 
-* a tight charge tolerance, so that no latch changes state inside one long step
-.option method=gear chgtol=1e-16 trtol=1
-.save v(vstore_pin) v(pg) v(xdut.vddl_ok) v(xdut.vddl) v(vref) v(xdut.clamping)
+.option method=gear klu
+.save v(vstore_pin) v(pg) v(xdut.vddl_ok) v(xdut.vddl) v(vref) v(xdut.clamping) v(xdut.flip) v(xdut.strobe)
 .control
 * the run stops at power-good, and gives it 60 ms from the reference's step
 stop when v(pg) > 4.5
 tran 10u 80m
-wrdata coldstart_late.txt v(vstore_pin) v(pg) v(xdut.vddl_ok) v(xdut.vddl) v(vref) v(xdut.clamping)
+wrdata coldstart_late.txt v(vstore_pin) v(pg) v(xdut.vddl_ok) v(xdut.vddl) v(vref) v(xdut.clamping) v(xdut.flip) v(xdut.strobe)
 .endc
 .end

@@ -6,7 +6,6 @@ fogflip cold start from an empty 22 nf store with the reference at 0.9 v
 * icarus tracker, delayed by the maximum step so that its outputs never truncate a step
 .model tracker_vvp d_cosim(simulation="ivlng" delay=10u sim_args=["$ROOT/build/logic/tracker_cosim.vvp"])
 
-* no step pacing: VDDL_OK must stay low throughout, which holds the driver in reset
 xharv ha hb harvester freq=200
 lflip ha lxi 1m
 rflip lxi lx 20
@@ -30,13 +29,12 @@ rrst rst_src rst_n 10k
 xdut ha hb lx vstore_pin 0 vref pg flip_en rst_n fogflip_cosim
 cpg pg 0 1p
 
-* a tight charge tolerance, so that no latch changes state inside one long step
-.option method=gear chgtol=1e-16 trtol=1
-.save v(vstore_pin) v(pg) v(xdut.vddl_ok) v(xdut.vddl) v(vref) v(xdut.clamping)
+.option method=gear klu
+.save v(vstore_pin) v(pg) v(xdut.vddl_ok) v(xdut.vddl) v(vref) v(xdut.clamping) v(xdut.flip) v(xdut.strobe)
 .control
 * long enough for the store to reach the clamp that the low reference sets; power-good stops it
 stop when v(pg) > 4.5
 tran 10u 20m
-wrdata coldstart_low.txt v(vstore_pin) v(pg) v(xdut.vddl_ok) v(xdut.vddl) v(vref) v(xdut.clamping)
+wrdata coldstart_low.txt v(vstore_pin) v(pg) v(xdut.vddl_ok) v(xdut.vddl) v(vref) v(xdut.clamping) v(xdut.flip) v(xdut.strobe)
 .endc
 .end

@@ -31,9 +31,10 @@ xdut ha hb lx vstore_pin 0 vref pg flip_en rst_n fogflip
 cpg pg 0 1p
 
 .option method=gear klu
-.save i(vstore) v(vstore_pin) v(xdut.xbr.ga) v(xdut.xbr.gb) v(xdut.boot) v(xdut.sw_s) v(ha) v(hb) v(xdut.vddl)
+.save i(vstore) v(vstore_pin) v(xdut.flip) v(xdut.strobe) v(xdut.xbr.ga) v(xdut.xbr.gb) v(xdut.boot) v(xdut.sw_s) v(ha) v(hb) v(xdut.vddl)
 .control
 tran 10u 40m
+wrdata quiescent.txt v(vstore_pin) v(xdut.flip) v(xdut.strobe)
 * the last 15 ms: the harvester has been still for 20 ms and every timer has run out
 meas tran istore avg i(vstore) from=25m to=40m
 let iq_na = -istore * 1e9

@@ -21,9 +21,11 @@ def start_traces(rail_at_pg):
     return times, store, pg, ok, vddl
 
 
-def write_coldstart(path, times, store, pg, inductor, ok, vddl):
+def write_coldstart(path, times, store, pg, inductor, ok, vddl, flip=None, strobe=None):
+    flip = flip or [0.0] * len(times)
+    strobe = strobe or [0.0] * len(times)
     with open(path, "w") as handle:
-        for row in zip(times, store, pg, inductor, ok, vddl):
+        for row in zip(times, store, pg, inductor, ok, vddl, flip, strobe):
             handle.write(" ".join(f"{row[0]:.12e} {value:.12e}" for value in row[1:]) + "\n")
 
 
@@ -102,3 +104,18 @@ def test_main_fails_on_a_missing_or_garbled_file(tmp_path, monkeypatch):
     (tmp_path / "coldstart.txt").write_text("0 0 0 0 0 0 0 0\n")
     with pytest.raises(ValueError):
         coldstart_post.main()
+
+
+def test_hold_step_spans_a_flip_to_its_strobe(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    times, store, pg, ok, vddl = start_traces(1.75)
+    inductor = [5e-3 if 4e-3 <= time < 4.007e-3 else 0.0 for time in times]
+    flip = [supply if 4e-3 <= time < 4.007e-3 else 0.0 for time, supply in zip(times, store)]
+    strobe = [supply if 4.0084e-3 <= time < 4.0092e-3 else 0.0 for time, supply in zip(times, store)]
+    # one 6 us step inside the flip, the rest 1.2 us
+    keep = [index for index, time in enumerate(times) if not 4.0018e-3 < time < 4.0066e-3]
+    columns = [times, store, pg, inductor, ok, vddl, flip, strobe]
+    columns = [[column[index] for index in keep] for column in columns]
+    write_coldstart(tmp_path / "coldstart.txt", *columns[:6], flip=columns[6], strobe=columns[7])
+    assert coldstart_post.main() == 0
+    assert float(figures_printed(capsys)["hold_step_ns"]) == pytest.approx(6000.0, abs=1.0)

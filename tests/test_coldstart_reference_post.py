@@ -21,7 +21,7 @@ def late_traces():
 def write_run(path, times, store, pg, ok, vddl, vref):
     clamping = [0.0] * len(times)
     with open(path, "w") as handle:
-        for row in zip(times, store, pg, ok, vddl, vref, clamping):
+        for row in zip(times, store, pg, ok, vddl, vref, clamping, clamping, clamping):
             handle.write(" ".join(f"{row[0]:.12e} {value:.12e}" for value in row[1:]) + "\n")
 
 
@@ -38,6 +38,8 @@ def test_a_clean_late_start(tmp_path, monkeypatch, capsys):
     assert float(printed["ok_early_ms"]) == 0
     assert float(printed["store_at_reference_v"]) == pytest.approx(1.0, abs=0.02)
     assert float(printed["pg_after_reference_ms"]) == pytest.approx(5.0, abs=0.02)
+    # no flip, so no latch holds
+    assert float(printed["hold_step_ns"]) == 0
     assert float(printed["vddl_at_pg_v"]) == pytest.approx(1.8, abs=0.01)
 
 
