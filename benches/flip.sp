@@ -56,8 +56,9 @@ xdut ha hb lx vstore_pin 0 vref pg flip_en rst_n fogflip
 cpg pg 0 1p
 
 * default solver: with klu and the tracker in transistors, the operating point of this deck fell
-* back to a transient start
-.option method=gear
+* back to a transient start. the tracker's kit flip-flops hold their state by feedback alone, and
+* at the default charge tolerance their codes moved with no strobe, so this deck keeps a tight one
+.option method=gear chgtol=1e-16 trtol=1
 .tran {max_step} {stop_time}
 .save v(ha) v(hb) v(lx) i(lflip) v(xdut.boot) v(xdut.sw_s) v(xdut.sw_g) v(xdut.vddl)
 + v(xdut.flip) v(xdut.strobe) v(rst_n) v(vstore_pin)
