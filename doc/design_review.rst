@@ -16,7 +16,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - After a separated flip the opposite leg ends near or below ground, is pulled up with its partner when the top PMOS conducts, and re-triggers its detector, which undoes the flip.
      - serious
      - A side is armed only after its detector has been low for 20 µs, no flip is accepted within 50 µs of the last, the detector has 70 mV of hysteresis, with both trips below ground (about -140 and -70 mV at tt), the switch's drain on HB is matched by a dummy on HA, and the flips figure counts only one timely flip per extremum.
-     - gain bench, flips (function_typ; no figure while its runs hold wrong solutions, doc/failures/gain-wrong-solutions.md); the imbalance run with HB loaded 20% heavier than HA (make imbalance) is written but not run (r1-leg-imbalance)
+     - gain bench, flips (function_typ and function_corners at tt, slow_cold and fast_hot); the imbalance run with HB loaded 20% heavier than HA (make imbalance, tt: 2 timely flips, eta_contact 0.8803)
    * - R2
      - The tracker sampled ENDED before the end sense had produced it, so each side's code moved on the other side's result.
      - serious
@@ -86,12 +86,12 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - From an empty, unloaded 22 nF store the second stroke can pass 5.5 V before a slow bias lets the clamp work.
      - serious
      - The clamp amplifier's tail has a bias-free share and a capacitive path from the store, so the shunt works before the bias has settled.
-     - supervisor bench with the bias absent and 6 ms late (benches/clamp_start.sp); the ovp run from an empty store past power-good is pending (ovp-from-empty)
+     - supervisor bench with the bias absent and 6 ms late (benches/clamp_start.sp); the overvoltage bench's run from an empty store past power-good (ovp_peak at tt, slow_cold and fast_hot)
    * - S2
      - At 1 Hz the shunt carries under 1 µA, so an interlock on shunt current never acts and an unconverged flip can push the store above 5.5 V.
      - serious
      - CLAMPING also rises when the store passes about 5.23 V, by a comparator on the clamp divider.
-     - clamp bench, CLAMPING thresholds; the ovp run at 1 Hz from reset is pending (ovp-1hz)
+     - clamp bench, CLAMPING thresholds; the overvoltage bench's run at 1 Hz from reset (ovp_peak at tt, slow_cold and fast_hot)
 
 Review of the first landed circuit
 ----------------------------------
@@ -161,7 +161,7 @@ The landed blocks were read as netlists and the flip path was simulated in short
      - In a separated flip the LX pad, winding and snubber ride on HB, which the dummy on HA does not match.
      - minor
      - Open.
-     - the run with HB loaded 20% heavier than HA is pending (r1-leg-imbalance)
+     - the imbalance run with HB loaded 20% heavier than HA (make imbalance, tt: 2 timely flips, eta_contact 0.8803)
    * - F12
      - Blanking ran 58 to 64 µs, because the large sinks of the short timers kicked the shared bias node.
      - minor
@@ -171,7 +171,7 @@ The landed blocks were read as netlists and the flip path was simulated in short
      - HA reached 6.43 V and LX 5.90 V in the reset-release flip.
      - minor
      - The flip at reset release is gone with F5.
-     - gain bench, leg_max_v and leg_min_v at tt, slow_cold and fast_hot; overvoltage bench (pending)
+     - gain bench, leg_max_v and leg_min_v at tt, slow_cold and fast_hot; overvoltage bench, leg_a_max_v, leg_b_max_v and lx_max_v
    * - F14
      - A driver latch was accepted in its other state after a step longer than a detector's regeneration: flips with no detector edge, flips ended with no DONE, in every gain deck and 7 of 24 detection seeds.
      - serious
