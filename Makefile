@@ -6,7 +6,7 @@ TRACKER_PORTS := strobe rst_n vddl_ok side ended \
 	code_b_0 code_b_1 code_b_2 code_b_3 code_b_4 code_b_5
 CONFIG := signoff/fogflip.toml
 
-.PHONY: all typ corners slow coldstart flip imbalance flip-step test clean
+.PHONY: all typ corners slow coldstart flip imbalance flip-step test clean crossed crossed-runs
 
 all: build/logic/tracker.sp build/logic/tracker_cosim.vvp circuits/fogflip_cosim.sp
 
@@ -46,6 +46,28 @@ flip: all
 
 imbalance: all
 	signoff sim $(CONFIG) imbalance --corner tt
+
+# crossings beyond the locked corners, outside CI; the driver runs are listed first since they are the longest,
+# and a run whose log is in build/crossed is not run again
+CROSSED_CONFIG := benches/crossed.toml
+CROSSED_CORNERS := ss_cold_typrc ff_hot_low_supply ff_hot_rc_high ss_cold_rc_low
+CROSSED_BENCHES := driver coldstart startup loops clamp detector tracker_cosim op
+crossed_corner = $(firstword $(foreach corner,$(CROSSED_CORNERS),$(if $(filter %_$(corner),$(1)),$(corner))))
+crossed_bench = $(patsubst %_$(call crossed_corner,$(1)),%,$(1))
+CROSSED_LOGS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench)_$(corner).log))
+
+crossed: all
+	$(MAKE) -j4 crossed-runs
+	python3 scripts/crossed_table.py --config $(CROSSED_CONFIG) --benches $(CROSSED_BENCHES) --corners $(CROSSED_CORNERS) --logs build/crossed --out doc/crossed-corners.md
+
+crossed-runs: $(CROSSED_LOGS)
+
+# a missed row or a failed run is judged by the table script, so the exit status is kept in the log and make goes on
+$(CROSSED_LOGS): build/crossed/%.log:
+	mkdir -p build/crossed
+	signoff sim $(CROSSED_CONFIG) $(call crossed_bench,$*) --corner $(call crossed_corner,$*) --samples 0 -j 1 --out build/crossed/$* > $@.tmp 2>&1; \
+	echo "exit status $$?" >> $@.tmp
+	mv $@.tmp $@
 
 test:
 	python3 -m pytest -q -m 'not long' tests
