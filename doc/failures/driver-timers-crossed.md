@@ -13,4 +13,4 @@ The driver bench was run once at each crossed corner (`signoff sim benches/cross
 
 At the locked corners the same bench reads 20.6 µs and 50.4 µs at tt, 21.9 µs and 54.8 µs at slow_cold, and 19.9 µs and 47.8 µs at fast_hot, as recorded under Driver: long timers too long. Every other driver row was met at all four crossings.
 
-The spread from 42.96 to 61.70 µs is wider than the 15 µs blanking window, so no choice of sink width meets both ends with the present timer. The failure is recorded and not mended here. The split between the capacitor and the store voltage was read from the schematic and was not separated by further runs.
+A sink width scales the delay alike at every corner. The blanking delay spans a ratio of 1.44 over the crossings (42.96 to 61.70 µs) against 1.33 for its window, so no sink width meets both ends with the present timer. The arming delay spans 1.51 against 1.67 and would fit its window if it were centred. The failure is recorded and not mended here. The split between the capacitor and the store voltage was read from the schematic and was not separated by further runs.
