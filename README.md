@@ -70,7 +70,9 @@ Runs outside CI, at tt on the schematic:
 | Run | Result |
 |---|---|
 | `make imbalance` (flipping deck, HB 20% heavier than HA) | 2 timely flips, eta_contact 0.8803, no event without its cause, hold_step_ns 352.2 |
-| `make flip` (contact, separated and reset-mid-flip runs, tracker in transistors) | at the default charge tolerance the transistor tracker's codes moved with no strobe and both flips ran past their half period (eta not measured); reset at 10.78 mA left LX within -0.86 to 5.89 V and no STROBE edge; rerun with `chgtol=1e-16`: see signoff/pending (flip-deck) |
+| `make flip` (contact, separated and reset-mid-flip runs, tracker in transistors, `chgtol=1e-16`) | eta_contact 0.8548, eta_separated 0.8209, one flip each, codes A 28 to 20 and B 25 to 17 at their strobes; reset 3.7 µs into the contact flip opened the switch at 10.78 mA, LX stayed within -0.86 and 5.89 V, the legs within 3.59 and 6.34 V, and no STROBE edge came while reset was held; 69 minutes of one thread on a loaded machine |
+| the same deck at the default charge tolerance | the transistor tracker's codes moved with no strobe and both flips ran past their half period (doc/failures/flip-deck-tracker-codes.md) |
+| `make crossed` (short benches at four crossings of the specification's ranges) | doc/crossed-corners.md: driver_arm 25.61 µs and driver_blank 61.70 µs at ff, 70 C, 5.2 V with resistors and capacitors high, driver_blank 42.96 µs at ss, 0 C, 4.5 V with them low; every other row met |
 
 ## Simulation time
 
@@ -83,7 +85,11 @@ Every figure is one thread of ngspice 45 a deck, on the schematic, with KLU in t
 | detection bench, 8 seeds at once | 6.0 min | 3.5 min | 6.0 min | `signoff sim signoff/fogflip.toml detect --corner C` |
 | overvoltage bench, three runs, two at a time | 11.1 min | 10.4 min | 9.4 min | `signoff sim signoff/fogflip.toml ovp --corner C` |
 | quiescent bench, 40 ms, tracker in transistors | 8.4 min | | | `signoff sim`, bench quiescent |
-| cold start to power-good / late reference / low reference | 2.1 / 3.5 / 4.2 min | | | `signoff sim`, benches coldstart, coldstart_late, coldstart_low |
+| cold start to power-good | 2.1 min | 3.0 min | 2.7 min | `signoff sim`, bench coldstart |
+| cold start, reference late / reference low | 3.5 / 4.2 min | 5.1 / 5.0 min | 3.8 / 5.2 min | `signoff sim`, benches coldstart_late and coldstart_low |
+| driver bench, three lanes over 850 µs | 15.0 min | 16.2 min | 14.7 min | `signoff sim`, bench driver, three at a time beside four other runs |
+| startup, loops, clamp | 3.8, 1.0, 0.6 min | 3.3, 1.0, 0.5 min | 3.8, 0.7, 0.5 min | `signoff sim`, three at a time |
+| reset operating point (op bench), tracker co-simulation bench | 1.0, 3.7 min | 5.6, 4.0 min | 1.0 min, not timed | `signoff sim`, three at a time |
 | imbalance run, flipping deck alone | 28.9 min | | | `make imbalance` |
 | whole of CI on a clean clone, 8 cores | 3078 s | | | `.ci/run` |
 
@@ -99,7 +105,7 @@ make test     # the project's own tests (pytest)
 make corners  # signoff run on the configuration
 ```
 
-`make typ`, `make coldstart` and `make slow` run the gain, cold-start and detection benches of the sign-off configuration at tt (detection at the nominal mismatch seed). `make flip` runs the flip deck and `make imbalance` the gain bench's flipping deck with HB loaded 20% heavier than HA; both benches stand in the configuration with no row, so `signoff run` leaves them out. The gain, detection, overvoltage and cold-start benches use circuits/fogflip_cosim.sp, which make writes from fogflip.sp with the tracker run in Icarus. `make flip-step` reruns the flip deck at a ten times finer step, which takes over an hour, so `make test` leaves it out. `.ci/run` builds everything, calls `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending and its own time.
+`make typ`, `make coldstart` and `make slow` run the gain, cold-start and detection benches of the sign-off configuration at tt (detection at the nominal mismatch seed). `make flip` runs the flip deck and `make imbalance` the gain bench's flipping deck with HB loaded 20% heavier than HA; both benches stand in the configuration with no row, so `signoff run` leaves them out. The gain, detection, overvoltage and cold-start benches use circuits/fogflip_cosim.sp, which make writes from fogflip.sp with the tracker run in Icarus. `make flip-step` reruns the flip deck at a ten times finer step, which takes over an hour, so `make test` leaves it out. `make crossed` runs the short bench of each block at four crossings of the specification's ranges outside CI (benches/crossed.toml) and writes doc/crossed-corners.md. `.ci/run` builds everything, calls `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending and its own time.
 
 ## Layout of the repository
 
@@ -115,4 +121,4 @@ make corners  # signoff run on the configuration
 
 ## Status
 
-The whole circuit now runs consistent at every corner and seed: every gain, detection and overvoltage row is met on the schematic, and so is every other row of the specification that has its part built. The real-number model, the layout of the core and the tracker's flow are not built yet, CI takes 51 minutes against the 30 aimed at, and the crossed corners have not been run. All that is open stands in signoff/pending.
+The whole circuit now runs consistent at every corner and seed: every gain, detection and overvoltage row is met on the schematic, and so is every other row of the specification that has its part built. The real-number model, the layout of the core and the tracker's flow are not built yet, CI takes 51 minutes against the 30 aimed at, and at two crossings of the specification's ranges the driver's arming and blanking timers leave their windows (doc/crossed-corners.md). All that is open stands in signoff/pending.
