@@ -131,7 +131,7 @@ def test_detection_drop_ignores_current_before_the_reversal():
 def test_unprompted_keeps_events_without_a_recent_cause():
     causes = [1.0, 5.0]
     assert figures.unprompted([1.05, 3.0, 5.2], causes, 0.1) == [3.0, 5.2]
-    # an event just before its cause counts only within the lead
+    # an event just before its cause counts only within its allowed lead
     assert figures.unprompted([0.99], causes, 0.1) == [0.99]
     assert figures.unprompted([0.99], causes, 0.1, lead=0.02) == []
     assert figures.unprompted([1.05], [], 0.1) == [1.05]
