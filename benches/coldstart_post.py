@@ -9,8 +9,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts
 import figures  # noqa: E402
 
 STORE_MIN = 4.5
-# logic edges are read only once the store can run the driver
-STORE_FLOOR = 2.0
 LEVEL = 1e-3
 MERGE = 5e-6
 
@@ -47,17 +45,6 @@ def rail_good_time(times, good, store):
     return rising[-1]
 
 
-def hold_step(times, store, flip, strobe):
-    """Longest step while a hardened latch of the driver holds: from each rise of FLIP to the
-    next fall of STROBE, edges read at half the store once it is at STORE_FLOOR or more."""
-    def logic_edges(signal, rising):
-        found = figures.edges(times, [value - supply / 2 for value, supply in zip(signal, store)], 0.0, rising)
-        return [edge for edge in found if figures.interpolate(times, store, edge) >= STORE_FLOOR]
-
-    windows = figures.hold_windows(logic_edges(flip, True), logic_edges(strobe, False), times[-1])
-    return figures.largest_step(times, windows)
-
-
 def main():
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     times, columns = figures.read_columns(
@@ -65,7 +52,7 @@ def main():
     )
     print(f"vddl_max_v = {max(columns['vddl']):.3f}")
     print(f"flips = {started_flips(times, columns['inductor'])}")
-    print(f"hold_step_ns = {hold_step(times, columns['store'], columns['flip'], columns['strobe']) * 1e9:.1f}")
+    print(f"hold_step_ns = {figures.hold_step(times, columns['store'], columns['flip'], columns['strobe']) * 1e9:.1f}")
     try:
         ok_time = rail_good_time(times, columns["ok"], columns["store"])
     except ValueError as error:

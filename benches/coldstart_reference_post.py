@@ -9,9 +9,6 @@ import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts"))
 import figures  # noqa: E402
 
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
-from coldstart_post import hold_step  # noqa: E402
-
 NAMES = ["store", "pg", "ok", "vddl", "vref", "clamping", "flip", "strobe"]
 STORE_MIN = 4.5
 GOOD_RAIL = 1.6
@@ -58,7 +55,7 @@ def main(argv=None):
     times, columns = figures.read_columns(workdir / f"coldstart_{arguments.run}.txt", NAMES)
     print(f"store_max_v = {max(columns['store']):.3f}")
     print(f"vddl_max_v = {max(columns['vddl']):.3f}")
-    step = hold_step(times, columns["store"], columns["flip"], columns["strobe"])
+    step = figures.hold_step(times, columns["store"], columns["flip"], columns["strobe"])
     print(f"hold_step_ns = {step * 1e9:.1f}")
     for name in ("pg", "ok"):
         early = asserted_early(times, columns[name], columns["store"], columns["vddl"], columns["vref"])

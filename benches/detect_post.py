@@ -31,14 +31,9 @@ def main():
     if wrong:
         raise ValueError("the solution is not consistent: " + "; ".join(wrong))
     harvester = [a - b for a, b in zip(columns["ha"], columns["hb"])]
-    store = sorted(columns["store"])[len(times) // 2]
-    windows = figures.hold_windows(
-        figures.edges(times, columns["flip"], store / 2),
-        figures.edges(times, columns["strobe"], store / 2, rising=False),
-        times[-1],
-    )
+    step = figures.hold_step(times, columns["store"], columns["flip"], columns["strobe"])
     print(f"flips = {len(pulses)}")
-    print(f"hold_step_ns = {figures.largest_step(times, windows) * 1e9:.1f}")
+    print(f"hold_step_ns = {step * 1e9:.1f}")
     print(f"drop_v = {figures.detection_drop(times, harvester, columns['inductor'], REVERSAL):.4f}")
     return 0
 

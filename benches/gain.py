@@ -121,14 +121,6 @@ def flip_figures(times, columns, cycle):
     return flips, figures.flip_efficiency(times, harvester, start, end + SETTLE)
 
 
-def hold_step(times, columns):
-    """Longest step of a deck while a hardened latch of the driver holds a state."""
-    store = sorted(columns["vstore"])[len(times) // 2]
-    rises = figures.edges(times, columns["flip"], store / 2)
-    falls = figures.edges(times, columns["strobe"], store / 2, rising=False)
-    return figures.largest_step(times, figures.hold_windows(rises, falls, times[-1]))
-
-
 def run(workdir, name, text):
     path = workdir / f"{name}.sp"
     path.write_text(text)
@@ -182,7 +174,7 @@ def main(argv):
             sys.stderr.write(f"the {key} deck's solution is not consistent: " + "; ".join(wrong) + "\n")
             return 1
         waves[key] = (times, columns)
-        steps[key] = hold_step(times, columns)
+        steps[key] = figures.hold_step(times, columns["vstore"], columns["flip"], columns["strobe"])
 
     print(f"hold_step_ns = {max(steps.values()) * 1e9:.1f}")
     if heavy:

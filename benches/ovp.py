@@ -255,10 +255,8 @@ def run_figures(times, columns):
     """Peak store, ratings, flips and the events with no cause, of one run."""
     store = columns["vstore"]
     wrong = wrong_events(times, columns)
-    rises = logic_edges(times, columns["flip"], store, STORE_FLOOR)
-    falls = logic_edges(times, columns["strobe"], store, STORE_FLOOR, rising=False)
     return {
-        "hold_step_ns": figures.largest_step(times, figures.hold_windows(rises, falls, times[-1])) * 1e9,
+        "hold_step_ns": figures.hold_step(times, store, columns["flip"], columns["strobe"], STORE_FLOOR) * 1e9,
         "vstore_max_v": max(store),
         "top_vsg_a_max_v": max(v - g for v, g in zip(store, columns["ga"])),
         "top_vsg_b_max_v": max(v - g for v, g in zip(store, columns["gb"])),

@@ -9,7 +9,6 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "scripts
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import figures  # noqa: E402
 import start_check  # noqa: E402
-from coldstart_post import hold_step  # noqa: E402
 
 
 def main():
@@ -20,7 +19,7 @@ def main():
     except (OSError, ValueError) as error:
         sys.stderr.write(f"quiescent bench: {error}\n")
         return 1
-    print(f"hold_step_ns = {hold_step(times, columns['store'], columns['flip'], columns['strobe']) * 1e9:.1f}")
+    print(f"hold_step_ns = {figures.hold_step(times, columns['store'], columns['flip'], columns['strobe']) * 1e9:.1f}")
     return 0
 
 

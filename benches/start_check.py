@@ -5,9 +5,7 @@ With KLU the whole circuit's operating point converges through gmin stepping. Wh
 ngspice silently ramps the circuit in a transient of its own, which leaves latches and
 self-biased loops in no defined state, so such a run yields no figure.
 """
-import os
 import pathlib
-import sys
 
 FALLBACK = "Transient op started"
 
@@ -20,16 +18,3 @@ def check_log(path):
     if FALLBACK in text:
         raise ValueError(f"{path}: the operating point fell back to a transient start")
 
-
-def main():
-    workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    try:
-        check_log(workdir / "run.log")
-    except (OSError, ValueError) as error:
-        sys.stderr.write(f"{error}\n")
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

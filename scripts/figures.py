@@ -256,6 +256,19 @@ def largest_step(times, windows):
                 largest = max(largest, later - earlier)
     return largest
 
+
+def hold_step(times, store, flip, strobe, floor=2.0):
+    """Longest step while a hardened latch of the driver holds a state: from each rise of FLIP to
+    the next fall of STROBE, both read at half the store where the store is at floor or more."""
+    check_trace(times, store, flip, strobe)
+
+    def logic_edges(signal, rising):
+        found = edges(times, [value - supply / 2 for value, supply in zip(signal, store)], 0.0, rising)
+        return [edge for edge in found if interpolate(times, store, edge) >= floor]
+
+    return largest_step(times, hold_windows(logic_edges(flip, True), logic_edges(strobe, False), times[-1]))
+
+
 # a flip follows its detector edge once the driver's 0.5 us deglitch has passed, never sooner, and
 # ends on done within a few gate delays; edges are read at half the store, so an effect may cross
 # a little before its cause does

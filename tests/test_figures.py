@@ -255,3 +255,18 @@ def test_largest_step_rejects_garbled_input():
         figures.largest_step([0.0, 1e-6, 2e-6], [(1e-6, 0.5e-6)])
     with pytest.raises(ValueError):
         figures.largest_step([0.0], [(0.0, 1e-6)])
+
+
+def test_hold_step_reads_edges_at_half_the_store_above_the_floor():
+    times = [index * 0.1e-6 for index in range(101)] + [30e-6, 40e-6]
+    store = [5.0] * len(times)
+    flip = [5.0 if 2e-6 <= time < 5e-6 else 0.0 for time in times]
+    strobe = [5.0 if 6e-6 <= time < 6.5e-6 else 0.0 for time in times]
+    # the flip and its strobe lie in 100 ns steps; the 20 us and 10 us steps after them do not count
+    assert figures.hold_step(times, store, flip, strobe) == pytest.approx(0.1e-6)
+    # no strobe after the flip: it holds to the end of the trace
+    assert figures.hold_step(times, store, flip, [0.0] * len(times)) == pytest.approx(20e-6)
+    # below the floor no logic edge is read
+    assert figures.hold_step(times, [1.5] * len(times), [0.8 * v / 5 for v in flip], strobe) == 0.0
+    with pytest.raises(ValueError):
+        figures.hold_step(times, store, flip[:-1], strobe)

@@ -25,11 +25,9 @@ def test_the_transient_fallback_fails(tmp_path):
         start_check.check_log(log)
 
 
-def test_a_missing_or_empty_log_fails(tmp_path, monkeypatch):
+def test_a_missing_or_empty_log_fails(tmp_path):
     with pytest.raises(OSError):
         start_check.check_log(tmp_path / "run.log")
     (tmp_path / "run.log").write_text("")
     with pytest.raises(ValueError):
         start_check.check_log(tmp_path / "run.log")
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert start_check.main() == 1
