@@ -30,12 +30,12 @@ The plan was reviewed before design work by reviewers who had no part in it, and
    * - R4
      - The conducting top PMOS sees its gate on the opposite leg, below ground, so its gate-source voltage exceeds 5.5 V with the store on the clamp.
      - serious
-     - Each top gate is fed through a series PMOS whose gate is at ground outside flips, which stops the top gate near |Vtp|.
+     - Each top gate is fed through a series PMOS whose gate is at ground outside flips, which stops the top gate near \|Vtp\|.
      - ovp bench, top_vsg_a_max_v and top_vsg_b_max_v; gain and quiescent benches print the same figures
    * - R5
      - With the bootstrap charged to the store less a diode, BOOT reaches twice the store and passes 10.5 V during an overshoot.
      - serious
-     - The bootstrap is charged through a diode-connected PMOS to the store less |Vtp| and the latch pull-downs are cascoded from the store. The 4.5 V bootstrap limit is not met at the 5.5 V store (about 4.8 V).
+     - The bootstrap is charged through a diode-connected PMOS to the store less \|Vtp\| and the latch pull-downs are cascoded from the store. The 4.5 V bootstrap limit is not met at the 5.5 V store (about 4.8 V).
      - ovp bench, boot_max_v and boot_sws_max_v
    * - R6
      - A 5 nA error amplifier cannot make the shunt both stiff and stable on 22 nF.
@@ -207,3 +207,8 @@ The landed blocks were read as netlists and the flip path was simulated in short
      - minor
      - The rows name all three corners.
      - detector bench, rows detector_rise, detector_fall and detector_delay at 8 seeds a corner (signoff run)
+   * - F21
+     - The README gave neither VREF's value nor the harvester's polarity, and its quiescent figure read as settled.
+     - minor
+     - The README states VREF at 1.2 V, HA low at contact, and the quiescent bench's averaging window.
+     - documents only, no run

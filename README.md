@@ -13,6 +13,21 @@ fogflip is a parallel-SSHI bias-flip rectifier on SKY130 g5v0d10v5 devices, the 
  VSTORE ── supervisor (PG, clamp, CLAMPING) ── bias ── ldo (1.8 V, VDDL_OK)
 ```
 
+## Use
+
+| Pin | Connection |
+|---|---|
+| HA, HB | harvester legs, HA being the leg that is low at contact, so that v(HA, HB) rises with separation |
+| LX | far end of the off-chip inductor, whose other end is on HA |
+| VSTORE, VSS | store capacitor of 22 nF to 1 µF, and ground |
+| VREF | 1.2 V reference, a gate load, fed in every bench through 100 kΩ |
+| PG | power-good, in the store domain |
+| FLIP_EN, RST_N | flip enable (low gives the bridge alone) and active-low reset, driven at 1.8 V through 10 kΩ in the benches |
+
+The harvester's polarity matters. Side A's delay range holds the contact half period and side B's the separated one, and the detector on HA starts side A. With HB low at contact every flip gets the other side's width and fails to invert the harvester.
+
+VREF must be 1.2 V. The LDO output (1.5 VREF), the VDDL_OK and PG thresholds and the shunt clamp all scale with it, so a reference above 1.2 V raises the clamp onset, and with it the unloaded store.
+
 ## Results
 
 No layout has been drawn, so every figure below comes from the schematic. Unless a row says otherwise, the figures come from one run of `.ci/run` on a clean clone of this repository with the shared documents beside it and an empty HOME (`signoff run signoff/fogflip.toml`, 8 cores, SIGNOFF OPEN, 52 of 56 specification items met). A row of the specification that is not met yet, and every part that is not built, stands in signoff/pending with its reason.
@@ -24,7 +39,7 @@ No layout has been drawn, so every figure below comes from the schematic. Unless
 | function_typ, function_corners | 2 timely flips in the eighth cycle | 2 | 2 | 2 |
 | detect_once, 8 seeds | 1 flip | 1 | 1 | 1 |
 | detect_drop, 8 seeds | at most 0.25 V | 0.161 to 0.193 V | 0.158 to 0.205 V | 0.088 to 0.098 V |
-| iq (stretch 50 nA, not gating) | at most 100 nA | 50.03 nA | | |
+| iq, average over 25 to 40 ms after one motion cycle (stretch 50 nA, not gating) | at most 100 nA | 50.03 nA, still rising at 40 ms, so the settled current is higher and the stretch is missed | | |
 | pg_time | within 60 ms | 6.006 ms | 8.824 ms | 4.976 ms |
 | ovp_peak | at most 5.5 V | 5.383 V | 5.405 V | 5.391 V |
 | clamp_onset | above 5.25 V | 5.334 V | 5.330 V | 5.351 V |

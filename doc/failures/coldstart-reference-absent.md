@@ -59,4 +59,4 @@ The blocks and benches that the change could reach were rerun with it (`signoff 
 | vddl_at_pg (V) | 1.716 | 1.752 | 1.695 | 1.715 / 1.750 / 1.693 |
 | iq (nA) | 49.986 | | | 49.72 |
 
-The quiescent current rose by 0.27 nA, the presence comparator's tail, and stays 0.014 nA inside the 50 nA stretch.
+The quiescent bench's average rose by 0.27 nA, the presence comparator's tail.
