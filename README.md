@@ -30,7 +30,7 @@ VREF must be 1.2 V. The LDO output (1.5 VREF), the VDDL_OK and PG thresholds and
 
 ## Results
 
-No layout has been drawn, so every figure below comes from the schematic. Unless a row says otherwise, the figures come from one run of `.ci/run` on a clean clone of this repository with the shared documents beside it and an empty HOME (`signoff run signoff/fogflip.toml`, 8 cores, SIGNOFF OPEN, 52 of 56 specification items met). A row of the specification that is not met yet, and every part that is not built, stands in signoff/pending with its reason.
+No layout has been drawn, so every figure below comes from the schematic. Unless a row says otherwise, the figures come from one run of `.ci/run` on a clean clone of this repository at be8ada1 with the shared documents beside it and an empty HOME (`signoff run signoff/fogflip.toml`, 8 cores, SIGNOFF OPEN, 52 of 56 specification items met). A row of the specification that is not met yet, and every part that is not built, stands in signoff/pending with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -106,9 +106,9 @@ Every figure is one thread of ngspice 45 a deck, on the schematic, with KLU in t
 | startup, loops, clamp | 3.8, 1.0, 0.6 min | 3.3, 1.0, 0.5 min | 3.8, 0.7, 0.5 min | `signoff sim`, three at a time |
 | reset operating point (op bench), tracker co-simulation bench | 1.0, 3.7 min | 5.6, 4.0 min | 1.0 min, not timed | `signoff sim`, three at a time |
 | imbalance run, flipping deck alone | 28.9 min | | | `make imbalance` |
-| whole of CI on a clean clone, 8 cores | 3078 s | | | `.ci/run` |
+| whole of CI on a clean clone, 8 cores | 1516 s with nothing else running, 2719 and 3078 s in two earlier runs of the same benches | | | `.ci/run` |
 
-A motion cycle of the flipping deck costs about 4,400 time points, most of them in the first 0.4 µs of each flip and in its ring, so it takes about 2.8 minutes of one thread on a loaded machine against the 60 s aimed at. CI's 51 minutes are over the 30 minutes aimed at, and the gain and overvoltage benches take most of them (signoff/pending, ci-time).
+A motion cycle of the flipping deck costs about 4,400 time points, most of them in the first 0.4 µs of each flip and in its ring, so it takes about 2.8 minutes of one thread on a loaded machine against the 60 s aimed at. CI took 25 minutes on an otherwise idle machine but up to 51 minutes in other runs, against the 30 minutes aimed at, and the gain and overvoltage benches take most of it (signoff/pending, ci-time).
 
 ## Set-up and use
 
@@ -136,4 +136,4 @@ make corners  # signoff run on the configuration
 
 ## Status
 
-The whole circuit now runs consistent at every corner and seed: every gain, detection and overvoltage row is met on the schematic, and so is every other row of the specification that has its part built. The real-number model, the layout of the core and the tracker's flow are not built yet, CI takes 51 minutes against the 30 aimed at, and at two crossings of the specification's ranges the driver's arming and blanking timers leave their windows (doc/crossed-corners.md). All that is open stands in signoff/pending.
+The whole circuit now runs consistent at every corner and seed: every gain, detection and overvoltage row is met on the schematic, and so is every other row of the specification that has its part built. The real-number model, the layout of the core and the tracker's flow are not built yet, CI takes 25 to 51 minutes against the 30 aimed at, and at two crossings of the specification's ranges the driver's arming and blanking timers leave their windows (doc/crossed-corners.md). All that is open stands in signoff/pending.
