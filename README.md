@@ -13,7 +13,7 @@ fogflip is a parallel-SSHI bias-flip rectifier on SKY130 g5v0d10v5 devices, the 
  VSTORE ── supervisor (PG, clamp, CLAMPING) ── bias ── ldo (1.8 V, VDDL_OK)
 ```
 
-## Use
+## Pins
 
 | Pin | Connection |
 |---|---|
