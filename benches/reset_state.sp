@@ -32,3 +32,6 @@
 
 * boot is held only by the picoamperes through the driver's bootstrap diodes
 .nodeset v(xdut.boot)={vdd-1.3}
+
+* driver timers idle in reset, their timing gates charged to the store
+.nodeset v(xdut.xdrv.xtaa.x)={vdd} v(xdut.xdrv.xtab.x)={vdd} v(xdut.xdrv.xtbl.x)={vdd}

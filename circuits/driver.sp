@@ -44,13 +44,13 @@ cwy Y VSS 2f
 .ends drv_nor3
 
 * long timer: OUT rises once the timing node has been discharged by k x 5 nA, and falls at once.
-* the long gate of the first inverter and the junctions add about 40% to the timing capacitor,
-* and the sink widths k allow for it
+* the timing capacitor is an nmos gate held in inversion, because a mim capacitor would add the
+* kit's capacitor corner (1.78 to 2.23 fF/um2) to every delay
 .subckt drv_dlyr IN OUT VDD VSS NB k=1 cw=1 cl=1
 xp x IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xn x IN s VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xs s NB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={k} l=8 ad={0.29*k} as={0.29*k} pd={2*k+0.58} ps={2*k+0.58}
-xc x VSS sky130_fd_pr__cap_mim_m3_1 w={cw} l={cl}
+xc VSS x VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w={cw} l={cl} ad={0.29*cw} as={0.29*cw} pd={2*cw+0.58} ps={2*cw+0.58}
 * long first inverter keeps the crossbar current small while the node ramps
 xi1 x xb VDD VSS drv_inv wn=0.42 wp=0.42 l=4
 xi2 xb xc VDD VSS drv_inv
@@ -95,8 +95,8 @@ xdgb FIRE_B fire_db VSTORE VSS drv_rc r=780 c=22
 * arming: a side is armed once its detector has been low for 20 us out of reset
 xaia fire_da rst armin_a VSTORE VSS drv_nor2
 xaib fire_db rst armin_b VSTORE VSS drv_nor2
-xtaa armin_a armreq_a VSTORE VSS IB drv_dlyr k=1.35 cw=4.2 cl=4.2
-xtab armin_b armreq_b VSTORE VSS IB drv_dlyr k=1.35 cw=4.2 cl=4.2
+xtaa armin_a armreq_a VSTORE VSS IB drv_dlyr k=1.54 cw=3.8 cl=3.8
+xtab armin_b armreq_b VSTORE VSS IB drv_dlyr k=1.54 cw=3.8 cl=3.8
 
 * arm outlasts its request by 150 ns, so the edge that drops the request still finds its side armed
 * and a refused edge is dropped. no latch, so arm follows the timers at any step
@@ -118,7 +118,7 @@ xfll FLIP flip_late VSTORE VSS drv_rc r=60 c=16
 xflb flip_late flip_late_n VSTORE VSS drv_inv
 xbli flip_late_n rstn blank_in_n VSTORE VSS drv_nand2
 xblv blank_in_n blank_in VSTORE VSS drv_inv
-xtbl blank_in blankb VSTORE VSS IB drv_dlyr k=1.23 cw=6.6 cl=6.6
+xtbl blank_in blankb VSTORE VSS IB drv_dlyr k=1.31 cw=5.8 cl=5.8
 
 * enable: flips allowed, store not clamping, not blanked, out of reset
 xicl CLAMPING clamp_n VSTORE VSS drv_inv

@@ -115,7 +115,7 @@ The landed blocks were read as netlists and the flip path was simulated in short
    * - F2
      - The current-starved timers lost their charge to the sink's drain node and ran 5 to 15 times short.
      - serious
-     - Timers up to 1 µs are RC delays through kit poly resistors into MIM capacitors; the 20 µs and 50 µs timers keep starved sinks with timing capacitors ten times the switched node.
+     - Timers up to 1 µs are RC delays through kit poly resistors into MIM capacitors; the 20 µs and 50 µs timers keep starved sinks into NMOS gate capacitors ten times the switched node.
      - driver bench, rows driver_arm, driver_blank and driver_deglitch, and every short timer's delay printed, at tt, slow_cold and fast_hot
    * - F3
      - A refused detector edge stayed pending and fired when the refusal ended.
@@ -212,3 +212,8 @@ The landed blocks were read as netlists and the flip path was simulated in short
      - minor
      - The README states VREF at 1.2 V, HA low at contact, and the quiescent bench's averaging window.
      - documents only, no run
+   * - F22
+     - At ff, 70 C and 5.2 V with the kit's capacitors high, and at ss, 0 C and 4.5 V with them low, the arming and blanking timers left their windows (25.6 and 61.7 µs, and 43.0 µs), because their MIM capacitors followed the capacitor corner.
+     - serious
+     - The long timers discharge NMOS gate capacitors, with the sinks recentred on the spread (doc/failures/driver-timers-crossed.md).
+     - signoff/crossed.toml, rows driver_arm_crossed and driver_blank_crossed at those two crossings; make crossed, the short bench of each block at four crossings (doc/crossed-corners.md)

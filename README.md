@@ -87,7 +87,7 @@ Runs outside CI, at tt on the schematic:
 | `make imbalance` (flipping deck, HB 20% heavier than HA) | 2 timely flips, eta_contact 0.8803, no event without its cause, hold_step_ns 352.2 |
 | `make flip` (contact, separated and reset-mid-flip runs, tracker in transistors, `chgtol=1e-16`) | eta_contact 0.8548, eta_separated 0.8209, one flip each, codes A 28 to 20 and B 25 to 17 at their strobes; reset 3.7 µs into the contact flip opened the switch at 10.78 mA, LX stayed within -0.86 and 5.89 V, the legs within 3.59 and 6.34 V, and no STROBE edge came while reset was held; 69 minutes of one thread on a loaded machine |
 | the same deck at the default charge tolerance | the transistor tracker's codes moved with no strobe and both flips ran past their half period (doc/failures/flip-deck-tracker-codes.md) |
-| `make crossed` (short benches at four crossings of the specification's ranges) | doc/crossed-corners.md: driver_arm 25.61 µs and driver_blank 61.70 µs at ff, 70 C, 5.2 V with resistors and capacitors high, driver_blank 42.96 µs at ss, 0 C, 4.5 V with them low; every other row met |
+| `make crossed` (short benches at four crossings of the specification's ranges) | doc/crossed-corners.md: every row met at every crossing, driver_arm 17.61 to 21.63 µs and driver_blank 48.31 to 55.11 µs. With MIM timing capacitors the two timers had left their windows at two crossings (doc/failures/driver-timers-crossed.md) |
 
 ## Simulation time
 
@@ -120,7 +120,7 @@ make test     # the project's own tests (pytest)
 make corners  # signoff run on the configuration
 ```
 
-`make typ`, `make coldstart` and `make slow` run the gain, cold-start and detection benches of the sign-off configuration at tt (detection at the nominal mismatch seed). `make flip` runs the flip deck and `make imbalance` the gain bench's flipping deck with HB loaded 20% heavier than HA; both benches stand in the configuration with no row, so `signoff run` leaves them out. The gain, detection, overvoltage and cold-start benches use circuits/fogflip_cosim.sp, which make writes from fogflip.sp with the tracker run in Icarus. `make flip-step` reruns the flip deck at a ten times finer step, which takes over an hour, so `make test` leaves it out. `make crossed` runs the short bench of each block at four crossings of the specification's ranges outside CI (benches/crossed.toml) and writes doc/crossed-corners.md. `.ci/run` builds everything, calls `make test`, runs `signoff run` on every configuration in signoff/ and prints signoff/pending and its own time.
+`make typ`, `make coldstart` and `make slow` run the gain, cold-start and detection benches of the sign-off configuration at tt (detection at the nominal mismatch seed). `make flip` runs the flip deck and `make imbalance` the gain bench's flipping deck with HB loaded 20% heavier than HA; both benches stand in the configuration with no row, so `signoff run` leaves them out. The gain, detection, overvoltage and cold-start benches use circuits/fogflip_cosim.sp, which make writes from fogflip.sp with the tracker run in Icarus. `make flip-step` reruns the flip deck at a ten times finer step, which takes over an hour, so `make test` leaves it out. `make crossed` runs the short bench of each block at four crossings of the specification's ranges outside CI (benches/crossed.toml) and writes doc/crossed-corners.md. Two of those crossings, where the driver's timers once failed, stay in CI as the rows of signoff/crossed.toml. `.ci/run` builds everything, calls `make test`, runs `signoff run` on every configuration in signoff/ side by side and prints their output, signoff/pending and its own time.
 
 ## Layout of the repository
 
@@ -130,10 +130,10 @@ make corners  # signoff run on the configuration
 | logic/ | the flip-width tracker in SystemVerilog, its synthesis script, its co-simulation wrapper and its testbenches |
 | benches/ | ngspice decks and the command benches of the sign-off configuration, the reset nodesets and the harvester bench model |
 | scripts/ | the netlist writer for the synthesised tracker and the measurement functions of the benches |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| signoff/ | the sign-off configuration, the locked limits, the driver's crossed-corner configuration and the pending list |
 | tests/ | the project's tests; tests/cases holds the decks they run, tests/faults the planted faults |
 | doc/ | the design review table and a short note on each design failure met (doc/failures) |
 
 ## Status
 
-The whole circuit now runs consistent at every corner and seed: every gain, detection and overvoltage row is met on the schematic, and so is every other row of the specification that has its part built. The real-number model, the layout of the core and the tracker's flow are not built yet, CI takes 25 to 51 minutes against the 30 aimed at, and at two crossings of the specification's ranges the driver's arming and blanking timers leave their windows (doc/crossed-corners.md). All that is open stands in signoff/pending.
+The whole circuit now runs consistent at every corner and seed: every gain, detection and overvoltage row is met on the schematic, and so is every other row of the specification that has its part built. The short bench of each block also meets its rows at four crossings of the specification's ranges (doc/crossed-corners.md). The real-number model, the layout of the core and the tracker's flow are not built yet, and CI takes 25 to 51 minutes against the 30 aimed at. All that is open stands in signoff/pending.

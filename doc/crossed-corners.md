@@ -23,23 +23,23 @@ Every figure is one run of `signoff sim benches/crossed.toml BENCH --corner CROS
 | driver | driver_refused | at most 0 | met 0 | met 0 | met 0 | met 0 |
 | driver | driver_contact_flip | at least 1, at most 1 | met 1 | met 1 | met 1 | met 1 |
 | driver | driver_separated_flip | at least 1, at most 1 | met 1 | met 1 | met 1 | met 1 |
-| driver | driver_drive | at least 3 | met 3.17956 V | met 3.5312 V | met 4.20843 V | met 3.16401 V |
-| driver | driver_droop | at most 5 | met 3.58801 % | met 4.25087 % | met 2.55197 % | met 4.7112 % |
+| driver | driver_drive | at least 3 | met 3.17956 V | met 3.53121 V | met 4.20843 V | met 3.16401 V |
+| driver | driver_droop | at most 5 | met 3.58798 % | met 4.25087 % | met 2.552 % | met 4.7112 % |
 | driver | driver_vgs | at most 5.5 | met 3.95369 V | met 4.1862 V | met 4.86572 V | met 3.93893 V |
-| driver | driver_boot | at most 10.5 | met 7.05677 V | met 7.53677 V | met 8.8786 V | met 7.0462 V |
-| driver | driver_ended_contact | at least 2.5 | met 4.50181 V | met 4.50264 V | met 5.19973 V | met 4.50309 V |
-| driver | driver_ended_separated | at most 0.5 | met 1.98835e-06 V | met 2.99785e-06 V | met 2.10392e-06 V | met 2.72189e-06 V |
-| driver | driver_mirror_step | at most 0.5 | met 0.000423374 V | met 0.000493729 V | met 0.000500179 V | met 0.00043475 V |
-| driver | driver_arm | at least 15, at most 25 | met 19.2836 us | met 19.1834 us | **missed** 25.6073 us | met 16.9098 us |
-| driver | driver_blank | at least 45, at most 60 | met 48.8047 us | met 46.4961 us | **missed** 61.695 us | **missed** 42.9607 us |
-| driver | driver_deglitch | at least 300, at most 1000 | met 495.502 ns | met 415.698 ns | met 718.553 ns | met 373.495 ns |
-| driver | driver_flip_write | at most 0.33 | met 0.038296 | met 0.0386986 | met 0.0293365 | met 0.0418752 |
-| driver | driver_flip_clear | at most 0.33 | met 0.0367942 | met 0.0270478 | met 0.0328443 | met 0.0307445 |
-| driver | driver_side_write | at most 0.33 | met 0.0692917 | met 0.0699861 | met 0.053989 | met 0.0762124 |
-| driver | driver_ended_write | at most 0.33 | met 0.0148882 | met 0.0150034 | met 0.0101932 | met 0.0172469 |
-| driver | driver_float_write | at most 0.33 | met 0.0510429 | met 0.05376 | met 0.0379255 | met 0.0571116 |
+| driver | driver_boot | at most 10.5 | met 7.05677 V | met 7.5368 V | met 8.87862 V | met 7.0462 V |
+| driver | driver_ended_contact | at least 2.5 | met 4.50181 V | met 4.50264 V | met 5.19973 V | met 4.50308 V |
+| driver | driver_ended_separated | at most 0.5 | met 1.98778e-06 V | met 2.9994e-06 V | met 2.10439e-06 V | met 2.72291e-06 V |
+| driver | driver_mirror_step | at most 0.5 | met 0.000423379 V | met 0.000493692 V | met 0.000500198 V | met 0.000434719 V |
+| driver | driver_arm | at least 15, at most 25 | met 17.7007 us | met 20.6566 us | met 21.6349 us | met 17.6109 us |
+| driver | driver_blank | at least 45, at most 60 | met 48.3062 us | met 53.1821 us | met 55.1052 us | met 48.3311 us |
+| driver | driver_deglitch | at least 300, at most 1000 | met 495.501 ns | met 415.697 ns | met 718.542 ns | met 373.485 ns |
+| driver | driver_flip_write | at most 0.33 | met 0.0383416 | met 0.0385087 | met 0.0294296 | met 0.0416803 |
+| driver | driver_flip_clear | at most 0.33 | met 0.0367884 | met 0.0270317 | met 0.0328472 | met 0.0307349 |
+| driver | driver_side_write | at most 0.33 | met 0.0693742 | met 0.0696493 | met 0.0541591 | met 0.0758617 |
+| driver | driver_ended_write | at most 0.33 | met 0.0148881 | met 0.0150034 | met 0.0101932 | met 0.0172469 |
+| driver | driver_float_write | at most 0.33 | met 0.051043 | met 0.0537599 | met 0.0379256 | met 0.0571119 |
 | driver | driver_strobe_reset | at most 0 | met 0 | met 0 | met 0 | met 0 |
-| coldstart | pg_time | at most 60 | met 8.057 ms | met 4.976 ms | met 6.196 ms | met 7.095 ms |
+| coldstart | pg_time | at most 60 | met 8.057 ms | met 4.998 ms | met 6.203 ms | met 7.095 ms |
 | coldstart | vddl_at_pg | at least 1.6, at most 1.95 | met 1.764 V | met 1.694 V | met 1.683 V | met 1.772 V |
 | coldstart | coldstart_vddl_max | at most 1.95 | met 1.764 V | met 1.697 V | met 1.686 V | met 1.772 V |
 | coldstart | coldstart_switch_before_ok | at most 1 | met 0.1144 mA | met 0.0876 mA | met 0.0876 mA | met 0.1144 mA |
@@ -56,4 +56,4 @@ Every figure is one run of `signoff sim benches/crossed.toml BENCH --corner CROS
 | tracker_cosim | tracker_codes | at most 0 | met 0 | met 0 | met 0 | met 0 |
 | op | reset_op | at most 0 | met 0 | met 0 | met 0 | met 0 |
 
-3 cells missed a row, were not measured or come from a failed run.
+Every row was met at every crossing.
