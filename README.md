@@ -30,17 +30,17 @@ VREF must be 1.2 V. The LDO output (1.5 VREF), the VDDL_OK and PG thresholds and
 
 ## Results
 
-No layout has been drawn, so every figure below comes from the schematic. Unless a row says otherwise, the figures come from one run of `.ci/run` on a clean clone of this repository at be8ada1 with the shared documents beside it and an empty HOME (`signoff run signoff/fogflip.toml`, 8 cores, SIGNOFF OPEN, 52 of 56 specification items met). A row of the specification that is not met yet, and every part that is not built, stands in signoff/pending with its reason.
+No layout has been drawn, so every figure below comes from the schematic. Unless a row says otherwise, the figures come from one run of `.ci/run` on a clean clone of this repository at f291849 with the shared documents beside it and an empty HOME (`signoff run signoff/fogflip.toml`, 8 cores, SIGNOFF OPEN, 52 of 56 specification items met). A row of the specification that is not met yet, and every part that is not built, stands in signoff/pending with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| gain_typ, gain_corners | at least 1.40 at tt, 1.35 at every corner | 1.4693 | 1.4692 | 1.4674 |
-| eta_contact (stretch 0.85 at tt) | at least 0.70 | 0.8800 | 0.8830 | 0.8783 |
+| gain_typ, gain_corners | at least 1.40 at tt, 1.35 at every corner | 1.4673 | 1.4706 | 1.4702 |
+| eta_contact (stretch 0.85 at tt) | at least 0.70 | 0.8807 | 0.8828 | 0.8777 |
 | function_typ, function_corners | 2 timely flips in the eighth cycle | 2 | 2 | 2 |
 | detect_once, 8 seeds | 1 flip | 1 | 1 | 1 |
 | detect_drop, 8 seeds | at most 0.25 V | 0.161 to 0.193 V | 0.158 to 0.205 V | 0.088 to 0.098 V |
-| iq, average over 25 to 40 ms after one motion cycle (stretch 50 nA, not gating) | at most 100 nA | 50.03 nA, still rising at 40 ms, so the settled current is higher and the stretch is missed | | |
-| pg_time | within 60 ms | 6.006 ms | 8.824 ms | 4.976 ms |
+| iq, average over 25 to 40 ms after one motion cycle (stretch 50 nA, not gating) | at most 100 nA | 50.04 nA, still rising at 40 ms, so the settled current is higher and the stretch is missed | | |
+| pg_time | within 60 ms | 6.007 ms | 8.825 ms | 4.998 ms |
 | ovp_peak | at most 5.5 V | 5.383 V | 5.405 V | 5.391 V |
 | clamp_onset | above 5.25 V | 5.334 V | 5.330 V | 5.351 V |
 | clamp_stability | at least 45 deg | 87.7 deg | 87.6 deg | 87.7 deg |
@@ -60,7 +60,7 @@ The rows of the project's own, from the same run:
 | detector_delay, 8 seeds | at most 6 µs | 3.30 to 3.94 µs | 3.73 to 4.57 µs | 2.80 to 3.24 µs |
 | vddl_at_pg | 1.6 to 1.95 V | 1.716 V | 1.751 V | 1.694 V |
 | coldstart_switch_before_ok | at most 1 mA | 0.107 mA | 0.114 mA | 0.088 mA |
-| late_reference_pg | within 60 ms of VREF | 5.612 ms | 8.636 ms | 4.507 ms |
+| late_reference_pg | within 60 ms of VREF | 5.610 ms | 8.637 ms | 4.519 ms |
 | late and low reference: PG or VDDL_OK early | 0 ms | 0 | 0 | 0 |
 
 The detector trips below ground, at about -70 mV on a rising leg and -140 mV on a falling one, because at 1 Hz the leg is still about 0.2 V below ground when the motion reverses (doc/failures/detector-trip-above-ground.md). With VREF absent or at 0.9 V, PG and VDDL_OK stay low, and power-good follows the reference's arrival (doc/failures/coldstart-reference-absent.md).
@@ -70,15 +70,15 @@ The driver bench (benches/driver.sp, schematic) runs three copies of the driver 
 | Figure | Row's bound | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
 | accepted / refused flips | 2 / 0 | 2 / 0 | 2 / 0 | 2 / 0 |
-| arming / blanking | 15 to 25 µs / 45 to 60 µs | 20.5 / 50.7 µs | 21.9 / 55.2 µs | 19.9 / 48.1 µs |
+| arming / blanking | 15 to 25 µs / 45 to 60 µs | 19.2 / 50.7 µs | 17.8 / 48.3 µs | 21.5 / 55.2 µs |
 | detector deglitch | 300 to 1000 ns | 526 ns | 633 ns | 423 ns |
 | gate drive / droop over 12.5 µs | at least 3 V / at most 5% | 3.87 V / 3.4% | 3.19 V / 2.8% | 4.17 V / 4.3% |
 | ENDED after the long contact / short separated flip | high / low | 5.00 / 0.00 V | 4.50 / 0.00 V | 5.20 / 0.00 V |
 | largest Vgs / BOOT | 5.5 V / 10.5 V | 4.60 / 8.29 V | 3.96 / 7.06 V | 4.83 / 8.86 V |
-| write time over the shortest writing pulse: flip state, side, ENDED, floating latch | at most 0.33 | 0.034, 0.062, 0.013, 0.044 | 0.035, 0.064, 0.013, 0.047 | 0.035, 0.066, 0.013, 0.047 |
+| write time over the shortest writing pulse: flip state, side, ENDED, floating latch | at most 0.33 | 0.034, 0.062, 0.013, 0.044 | 0.036, 0.064, 0.013, 0.047 | 0.035, 0.065, 0.013, 0.047 |
 | STROBE edges while RST_N is low | 0 | 0 | 0 | 0 |
 
-No driver state between events is held by feedback alone (doc/failures/driver-latch-wrong-states.md). The shortest hardening time constant is 1449 ns at fast_hot, and every whole-circuit deck prints hold_step_ns, its longest step while a hardened latch holds a state. In the run above it stayed within 357 to 460 ns in the gain bench, 237 to 524 ns over the 24 detection seeds and 283 to 407 ns in the overvoltage bench. No gain, detection or overvoltage run held an event without its cause.
+No driver state between events is held by feedback alone (doc/failures/driver-latch-wrong-states.md). The shortest hardening time constant is 1449 ns at fast_hot, and every whole-circuit deck prints hold_step_ns, its longest step while a hardened latch holds a state. In the run above it stayed within 345 to 428 ns in the gain bench, 236 to 520 ns over the 24 detection seeds and 305 to 463 ns in the overvoltage bench. No gain, detection or overvoltage run held an event without its cause.
 
 Runs outside CI, at tt on the schematic:
 
@@ -106,9 +106,10 @@ Every figure is one thread of ngspice 45 a deck, on the schematic, with KLU in t
 | startup, loops, clamp | 3.8, 1.0, 0.6 min | 3.3, 1.0, 0.5 min | 3.8, 0.7, 0.5 min | `signoff sim`, three at a time |
 | reset operating point (op bench), tracker co-simulation bench | 1.0, 3.7 min | 5.6, 4.0 min | 1.0 min, not timed | `signoff sim`, three at a time |
 | imbalance run, flipping deck alone | 28.9 min | | | `make imbalance` |
-| whole of CI on a clean clone, 8 cores | 1516 s with nothing else running, 2719 and 3078 s in two earlier runs of the same benches | | | `.ci/run` |
+| driver bench at the two crossings of signoff/crossed.toml, beside the run of signoff/fogflip.toml | 524 s for both | | | `.ci/run` at f291849 |
+| whole of CI on a clean clone, 8 cores | 1084 s at f291849 with nothing else running, 1516 s at be8ada1, 2719 and 3078 s in two earlier runs of the same benches | | | `.ci/run` |
 
-A motion cycle of the flipping deck costs about 4,400 time points, most of them in the first 0.4 µs of each flip and in its ring, so it takes about 2.8 minutes of one thread on a loaded machine against the 60 s aimed at. CI took 25 minutes on an otherwise idle machine but up to 51 minutes in other runs, against the 30 minutes aimed at, and the gain and overvoltage benches take most of it (signoff/pending, ci-time).
+A motion cycle of the flipping deck costs about 4,400 time points, most of them in the first 0.4 µs of each flip and in its ring, so it takes about 2.8 minutes of one thread on a loaded machine against the 60 s aimed at. CI took 18 to 25 minutes on an otherwise idle machine but up to 51 minutes in other runs, against the 30 minutes aimed at, and the gain and overvoltage benches take most of it (signoff/pending, ci-time).
 
 ## Set-up and use
 
@@ -136,4 +137,4 @@ make corners  # signoff run on the configuration
 
 ## Status
 
-The whole circuit now runs consistent at every corner and seed: every gain, detection and overvoltage row is met on the schematic, and so is every other row of the specification that has its part built. The short bench of each block also meets its rows at four crossings of the specification's ranges (doc/crossed-corners.md). The real-number model, the layout of the core and the tracker's flow are not built yet, and CI takes 25 to 51 minutes against the 30 aimed at. All that is open stands in signoff/pending.
+The whole circuit now runs consistent at every corner and seed: every gain, detection and overvoltage row is met on the schematic, and so is every other row of the specification that has its part built. The short bench of each block also meets its rows at four crossings of the specification's ranges (doc/crossed-corners.md). The real-number model, the layout of the core and the tracker's flow are not built yet, and CI takes 18 to 51 minutes against the 30 aimed at. All that is open stands in signoff/pending.
