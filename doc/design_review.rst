@@ -217,3 +217,8 @@ The landed blocks were read as netlists and the flip path was simulated in short
      - serious
      - The long timers discharge NMOS gate capacitors, with the sinks recentred on the spread (doc/failures/driver-timers-crossed.md).
      - signoff/crossed.toml, rows driver_arm_crossed and driver_blank_crossed at those two crossings; make crossed, the short bench of each block at four crossings (doc/crossed-corners.md)
+   * - F23
+     - Over 8 mismatch seeds at tt the bias block's 5 nA reference spans 2.06 to 9.52 nA, so the driver's arming runs 8.7 to 42.9 µs and its blanking 23.6 to 115.9 µs, and the first contact flip's width spreads likewise.
+     - serious
+     - Open (doc/failures/bias-reference-mismatch.md).
+     - bias bench (benches/bias.sp) and driver bench over 8 seeds at tt, run by hand; pending, bias-mismatch

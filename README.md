@@ -84,10 +84,10 @@ Runs outside CI, at tt on the schematic:
 
 | Run | Result |
 |---|---|
-| `make imbalance` (flipping deck, HB 20% heavier than HA) | 2 timely flips, eta_contact 0.8803, no event without its cause, hold_step_ns 352.2 |
-| `make flip` (contact, separated and reset-mid-flip runs, tracker in transistors, `chgtol=1e-16`) | eta_contact 0.8548, eta_separated 0.8209, one flip each, codes A 28 to 20 and B 25 to 17 at their strobes; reset 3.7 µs into the contact flip opened the switch at 10.78 mA, LX stayed within -0.86 and 5.89 V, the legs within 3.59 and 6.34 V, and no STROBE edge came while reset was held; 69 minutes of one thread on a loaded machine |
+| `make imbalance` (flipping deck, HB 20% heavier than HA) | 2 timely flips, eta_contact 0.880, no event without its cause, hold_step_ns 343.7; 6.8 minutes of one thread at f291849 |
+| `make flip` (contact, separated and reset-mid-flip runs, tracker in transistors, `chgtol=1e-16`) | eta_contact 0.8548, eta_separated 0.8209, one flip each, codes A 28 to 20 and B 25 to 17 at their strobes; reset 3.7 µs into the contact flip opened the switch at 10.78 mA, LX stayed within -0.86 and 5.89 V, the legs within 3.59 and 6.34 V, and no STROBE edge came while reset was held; 16 minutes of one thread at f291849, beside the imbalance run |
 | the same deck at the default charge tolerance | the transistor tracker's codes moved with no strobe and both flips ran past their half period (doc/failures/flip-deck-tracker-codes.md) |
-| `make crossed` (short benches at four crossings of the specification's ranges) | doc/crossed-corners.md: every row met at every crossing, driver_arm 17.61 to 21.63 µs and driver_blank 48.31 to 55.11 µs. With MIM timing capacitors the two timers had left their windows at two crossings (doc/failures/driver-timers-crossed.md) |
+| `make crossed` (short benches at four crossings of the specification's ranges) | doc/crossed-corners.md, run at f291849: every row met at every crossing, driver_arm 17.61 to 21.63 µs and driver_blank 48.31 to 55.11 µs. With MIM timing capacitors the two timers had left their windows at two crossings (doc/failures/driver-timers-crossed.md) |
 
 ## Simulation time
 
@@ -105,7 +105,7 @@ Every figure is one thread of ngspice 45 a deck, on the schematic, with KLU in t
 | driver bench, three lanes over 850 µs | 15.0 min | 16.2 min | 14.7 min | `signoff sim`, bench driver, three at a time beside four other runs |
 | startup, loops, clamp | 3.8, 1.0, 0.6 min | 3.3, 1.0, 0.5 min | 3.8, 0.7, 0.5 min | `signoff sim`, three at a time |
 | reset operating point (op bench), tracker co-simulation bench | 1.0, 3.7 min | 5.6, 4.0 min | 1.0 min, not timed | `signoff sim`, three at a time |
-| imbalance run, flipping deck alone | 28.9 min | | | `make imbalance` |
+| imbalance run, flipping deck alone | 6.8 min beside the flip deck, 28.9 min on a loaded machine earlier | | | `make imbalance` |
 | driver bench at the two crossings of signoff/crossed.toml, beside the run of signoff/fogflip.toml | 524 s for both | | | `.ci/run` at f291849 |
 | whole of CI on a clean clone, 8 cores | 1084 s at f291849 with nothing else running, 1516 s at be8ada1, 2719 and 3078 s in two earlier runs of the same benches | | | `.ci/run` |
 
@@ -121,7 +121,7 @@ make test     # the project's own tests (pytest)
 make corners  # signoff run on the configuration
 ```
 
-`make typ`, `make coldstart` and `make slow` run the gain, cold-start and detection benches of the sign-off configuration at tt (detection at the nominal mismatch seed). `make flip` runs the flip deck and `make imbalance` the gain bench's flipping deck with HB loaded 20% heavier than HA; both benches stand in the configuration with no row, so `signoff run` leaves them out. The gain, detection, overvoltage and cold-start benches use circuits/fogflip_cosim.sp, which make writes from fogflip.sp with the tracker run in Icarus. `make flip-step` reruns the flip deck at a ten times finer step, which takes over an hour, so `make test` leaves it out. `make crossed` runs the short bench of each block at four crossings of the specification's ranges outside CI (benches/crossed.toml) and writes doc/crossed-corners.md. Two of those crossings, where the driver's timers once failed, stay in CI as the rows of signoff/crossed.toml. `.ci/run` builds everything, calls `make test`, runs `signoff run` on every configuration in signoff/ side by side and prints their output, signoff/pending and its own time.
+`make typ`, `make coldstart` and `make slow` run the gain, cold-start and detection benches of the sign-off configuration at tt (detection at the nominal mismatch seed). `make flip` runs the flip deck and `make imbalance` the gain bench's flipping deck with HB loaded 20% heavier than HA; both benches stand in the configuration with no row, so `signoff run` leaves them out, and so does the bias bench (benches/bias.sp), run by hand over mismatch seeds with `signoff sim signoff/fogflip.toml bias --corner tt --samples 8`. The gain, detection, overvoltage and cold-start benches use circuits/fogflip_cosim.sp, which make writes from fogflip.sp with the tracker run in Icarus. `make flip-step` reruns the flip deck at a ten times finer step, which takes over an hour, so `make test` leaves it out. `make crossed` runs the short bench of each block at four crossings of the specification's ranges outside CI (benches/crossed.toml) and writes doc/crossed-corners.md. Two of those crossings, where the driver's timers once failed, stay in CI as the rows of signoff/crossed.toml. `.ci/run` builds everything, calls `make test`, runs `signoff run` on every configuration in signoff/ side by side and prints their output, signoff/pending and its own time.
 
 ## Layout of the repository
 
@@ -137,4 +137,4 @@ make corners  # signoff run on the configuration
 
 ## Status
 
-The whole circuit now runs consistent at every corner and seed: every gain, detection and overvoltage row is met on the schematic, and so is every other row of the specification that has its part built. The short bench of each block also meets its rows at four crossings of the specification's ranges (doc/crossed-corners.md). The real-number model, the layout of the core and the tracker's flow are not built yet, and CI takes 18 to 51 minutes against the 30 aimed at. All that is open stands in signoff/pending.
+The whole circuit now runs consistent at every corner and seed: every gain, detection and overvoltage row is met on the schematic, and so is every other row of the specification that has its part built. The short bench of each block also meets its rows at four crossings of the specification's ranges (doc/crossed-corners.md). Over mismatch the bias block's 5 nA reference spans 2.06 to 9.52 nA at tt, and the driver's timers and the delay line's widths follow it (doc/failures/bias-reference-mismatch.md). The real-number model, the layout of the core and the tracker's flow are not built yet, and CI takes 18 to 51 minutes against the 30 aimed at. All that is open stands in signoff/pending.
