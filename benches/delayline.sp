@@ -11,13 +11,15 @@ delay line: delay per code and side, clean edges, idle current
 vvddl VDDL 0 {vddl}
 vstore STORE 0 {vdd}
 
-* 5 nA into IB_DLY in place of the bias block
-* A cascoded pmos mirror on the store is used because a plain one gives 6.3 nA at the 0.72 V of IB_DLY.
-iref REF_LOW 0 5n
-xref_top REF_MID REF_MID STORE STORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xref_bottom REF_LOW REF_LOW REF_MID STORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout_top OUT_MID REF_MID STORE STORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xout_bottom MIRROR REF_LOW OUT_MID STORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* bias block on the store, each unused output on its receiving diode, and its delay-line output metered
+xbias STORE 0 ib_deta ib_detb ib_ldo ib_sup ib_drv MIRROR vb_ls bias_ok bias
+xrda ib_deta ib_deta 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdb ib_detb ib_detb 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdl ib_ldo ib_ldo 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrds ib_sup ib_sup 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrdd ib_drv ib_drv 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlsb STORE vb_ls 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=4 ad=58 as=58 pd=30 ps=30
+cbok bias_ok 0 50f
 vib MIRROR IB_DLY 0
 
 * start pulse
@@ -83,8 +85,8 @@ foreach side_index 0 1
     set side = a
     set codes = ( 0 1 2 3 4 7 8 15 16 28 31 32 62 63 )
     alterparam side_level = 0
-    alterparam start_width = 16u
-    let stop_time = 22u
+    alterparam start_width = 20u
+    let stop_time = 26u
   else
     set side = b
     set codes = ( 0 1 2 3 4 7 8 15 16 25 31 32 62 63 )

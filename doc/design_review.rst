@@ -66,7 +66,7 @@ The plan was reviewed before design work by reviewers who had no part in it, and
      - One delay range for both sides forces coarse steps and lets the separated side lock at three half periods.
      - minor
      - A range per side, A 4.5 to 11 µs and B 1.2 to 3.5 µs, set by a code-selected capacitor bank.
-     - delay-line bench over codes at tt, slow_cold and fast_hot (benches/delayline.sp, run while designing)
+     - delay-line bench (benches/delayline.sp), rows delayline_a_shortest, delayline_a_longest, delayline_b_shortest, delayline_b_longest and delayline_monotonic at tt, slow_cold and fast_hot, and at four crossings (make crossed)
    * - R12
      - A ±10 ms window at 1 Hz cannot show the drop, and a drop from the stroke's peak counts the bridge's forward drop.
      - minor
@@ -222,3 +222,8 @@ The landed blocks were read as netlists and the flip path was simulated in short
      - serious
      - Open (doc/failures/bias-reference-mismatch.md).
      - bias bench (benches/bias.sp) and driver bench over 8 seeds at tt, run by hand; pending, bias-mismatch
+   * - F24
+     - Fed from the bias block rather than an ideal 5 nA source, the delay line's code 0 was longer than the planned range on both sides at every corner, and at ss, 0 C and 4.5 V with capacitors low its code 63 fell short.
+     - minor
+     - A smaller base capacitor and a larger unit widen both ranges (doc/failures/delayline-range-corners.md).
+     - delay-line bench, rows delayline_a_shortest to delayline_monotonic at every corner, and at four crossings (make crossed)
