@@ -30,17 +30,17 @@ VREF must be 1.2 V. The LDO output (1.5 VREF), the VDDL_OK and PG thresholds and
 
 ## Results
 
-No layout has been drawn, so every figure below comes from the schematic. Unless a row says otherwise, the figures come from one run of `.ci/run` on a clean clone of this repository at f291849 with the shared documents beside it and an empty HOME (`signoff run signoff/fogflip.toml`, 8 cores, SIGNOFF OPEN, 52 of 56 specification items met). A row of the specification that is not met yet, and every part that is not built, stands in signoff/pending with its reason.
+No layout has been drawn, so every figure below comes from the schematic. Unless a row says otherwise, the figures come from one run of `.ci/run` on a clean clone of this repository at accd795 with the shared documents beside it and an empty HOME (`signoff run signoff/fogflip.toml`, 8 cores, SIGNOFF OPEN, 57 of 61 specification items met). A row of the specification that is not met yet, and every part that is not built, stands in signoff/pending with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
-| gain_typ, gain_corners | at least 1.40 at tt, 1.35 at every corner | 1.4673 | 1.4706 | 1.4702 |
-| eta_contact (stretch 0.85 at tt) | at least 0.70 | 0.8807 | 0.8828 | 0.8777 |
+| gain_typ, gain_corners | at least 1.40 at tt, 1.35 at every corner | 1.4656 | 1.4644 | 1.4670 |
+| eta_contact (stretch 0.85 at tt) | at least 0.70 | 0.8815 | 0.8793 | 0.8789 |
 | function_typ, function_corners | 2 timely flips in the eighth cycle | 2 | 2 | 2 |
 | detect_once, 8 seeds | 1 flip | 1 | 1 | 1 |
 | detect_drop, 8 seeds | at most 0.25 V | 0.161 to 0.193 V | 0.158 to 0.205 V | 0.088 to 0.098 V |
-| iq, average over 25 to 40 ms after one motion cycle (stretch 50 nA, not gating) | at most 100 nA | 50.04 nA, still rising at 40 ms, so the settled current is higher and the stretch is missed | | |
-| pg_time | within 60 ms | 6.007 ms | 8.825 ms | 4.998 ms |
+| iq, average over 25 to 40 ms after one motion cycle (stretch 50 nA, not gating) | at most 100 nA | 50.01 nA, still rising at 40 ms, so the settled current is higher and the stretch is missed | | |
+| pg_time | within 60 ms | 6.006 ms | 8.825 ms | 4.998 ms |
 | ovp_peak | at most 5.5 V | 5.383 V | 5.405 V | 5.391 V |
 | clamp_onset | above 5.25 V | 5.334 V | 5.330 V | 5.351 V |
 | clamp_stability | at least 45 deg | 87.7 deg | 87.6 deg | 87.7 deg |
@@ -60,8 +60,11 @@ The rows of the project's own, from the same run:
 | detector_delay, 8 seeds | at most 6 µs | 3.30 to 3.94 µs | 3.73 to 4.57 µs | 2.80 to 3.24 µs |
 | vddl_at_pg | 1.6 to 1.95 V | 1.716 V | 1.751 V | 1.694 V |
 | coldstart_switch_before_ok | at most 1 mA | 0.107 mA | 0.114 mA | 0.088 mA |
-| late_reference_pg | within 60 ms of VREF | 5.610 ms | 8.637 ms | 4.519 ms |
+| late_reference_pg | within 60 ms of VREF | 5.612 ms | 8.642 ms | 4.506 ms |
 | late and low reference: PG or VDDL_OK early | 0 ms | 0 | 0 | 0 |
+| delayline_a_shortest, delayline_a_longest | side A code 0 at most 4.5 µs, code 63 at least 11 µs | 3.39 / 12.53 µs | 4.13 / 15.69 µs | 3.27 / 11.60 µs |
+| delayline_b_shortest, delayline_b_longest | side B code 0 at most 1.2 µs, code 63 at least 3.5 µs | 0.77 / 4.03 µs | 0.99 / 5.15 µs | 0.74 / 3.69 µs |
+| delayline_monotonic | every code longer than the one below | 1 | 1 | 1 |
 
 The detector trips below ground, at about -70 mV on a rising leg and -140 mV on a falling one, because at 1 Hz the leg is still about 0.2 V below ground when the motion reverses (doc/failures/detector-trip-above-ground.md). With VREF absent or at 0.9 V, PG and VDDL_OK stay low, and power-good follows the reference's arrival (doc/failures/coldstart-reference-absent.md).
 
@@ -78,16 +81,16 @@ The driver bench (benches/driver.sp, schematic) runs three copies of the driver 
 | write time over the shortest writing pulse: flip state, side, ENDED, floating latch | at most 0.33 | 0.034, 0.062, 0.013, 0.044 | 0.036, 0.064, 0.013, 0.047 | 0.035, 0.065, 0.013, 0.047 |
 | STROBE edges while RST_N is low | 0 | 0 | 0 | 0 |
 
-No driver state between events is held by feedback alone (doc/failures/driver-latch-wrong-states.md). The shortest hardening time constant is 1449 ns at fast_hot, and every whole-circuit deck prints hold_step_ns, its longest step while a hardened latch holds a state. In the run above it stayed within 345 to 428 ns in the gain bench, 236 to 520 ns over the 24 detection seeds and 305 to 463 ns in the overvoltage bench. No gain, detection or overvoltage run held an event without its cause.
+No driver state between events is held by feedback alone (doc/failures/driver-latch-wrong-states.md). The shortest hardening time constant is 1449 ns at fast_hot, and every whole-circuit deck prints hold_step_ns, its longest step while a hardened latch holds a state. In the run above it stayed within 362 to 471 ns in the gain bench, 235 to 511 ns over the 24 detection seeds and 282 to 438 ns in the overvoltage bench. No gain, detection or overvoltage run held an event without its cause.
 
 Runs outside CI, at tt on the schematic:
 
 | Run | Result |
 |---|---|
-| `make imbalance` (flipping deck, HB 20% heavier than HA) | 2 timely flips, eta_contact 0.880, no event without its cause, hold_step_ns 343.7; 6.8 minutes of one thread at f291849 |
-| `make flip` (contact, separated and reset-mid-flip runs, tracker in transistors, `chgtol=1e-16`) | eta_contact 0.8548, eta_separated 0.8209, one flip each, codes A 28 to 20 and B 25 to 17 at their strobes; reset 3.7 µs into the contact flip opened the switch at 10.78 mA, LX stayed within -0.86 and 5.89 V, the legs within 3.59 and 6.34 V, and no STROBE edge came while reset was held; 16 minutes of one thread at f291849, beside the imbalance run |
+| `make imbalance` (flipping deck, HB 20% heavier than HA) | 2 timely flips, eta_contact 0.8804, no event without its cause, hold_step_ns 363.2; at accd795 |
+| `make flip` (contact, separated and reset-mid-flip runs, tracker in transistors, `chgtol=1e-16`) | eta_contact 0.8838, eta_separated 0.9336, one flip each, codes A 28 to 30 and B 25 to 33 at their strobes; reset 3.7 µs into the contact flip opened the switch at 10.78 mA, LX stayed within -0.86 and 5.89 V, the legs within 3.59 and 6.34 V, and no STROBE edge came while reset was held; at accd795 |
 | the same deck at the default charge tolerance | the transistor tracker's codes moved with no strobe and both flips ran past their half period (doc/failures/flip-deck-tracker-codes.md) |
-| `make crossed` (short benches at four crossings of the specification's ranges) | doc/crossed-corners.md, run at f291849: every row met at every crossing, driver_arm 17.61 to 21.63 µs and driver_blank 48.31 to 55.11 µs. With MIM timing capacitors the two timers had left their windows at two crossings (doc/failures/driver-timers-crossed.md) |
+| `make crossed` (short benches at four crossings of the specification's ranges) | doc/crossed-corners.md, run at accd795: every row met at every crossing, driver_arm 17.61 to 21.63 µs, driver_blank 48.31 to 55.11 µs, and the delay line's code 0 at most 4.29 µs on side A and 1.06 µs on side B, its code 63 at least 11.26 and 3.60 µs. With MIM timing capacitors the driver's two timers had left their windows at two crossings (doc/failures/driver-timers-crossed.md), and the delay line had missed its ranges (doc/failures/delayline-range-corners.md) |
 
 ## Simulation time
 
@@ -105,9 +108,10 @@ Every figure is one thread of ngspice 45 a deck, on the schematic, with KLU in t
 | driver bench, three lanes over 850 µs | 15.0 min | 16.2 min | 14.7 min | `signoff sim`, bench driver, three at a time beside four other runs |
 | startup, loops, clamp | 3.8, 1.0, 0.6 min | 3.3, 1.0, 0.5 min | 3.8, 0.7, 0.5 min | `signoff sim`, three at a time |
 | reset operating point (op bench), tracker co-simulation bench | 1.0, 3.7 min | 5.6, 4.0 min | 1.0 min, not timed | `signoff sim`, three at a time |
-| imbalance run, flipping deck alone | 6.8 min beside the flip deck, 28.9 min on a loaded machine earlier | | | `make imbalance` |
+| imbalance run, flipping deck alone | 6.8 min beside the flip deck at f291849, 28.9 min on a loaded machine earlier | | | `make imbalance` |
 | driver bench at the two crossings of signoff/crossed.toml, beside the run of signoff/fogflip.toml | 524 s for both | | | `.ci/run` at f291849 |
-| whole of CI on a clean clone, 8 cores | 1084 s at f291849 with nothing else running, 1516 s at be8ada1, 2719 and 3078 s in two earlier runs of the same benches | | | `.ci/run` |
+| delay-line bench | 51 s | | | `signoff sim`, bench delayline, alone |
+| whole of CI on a clean clone, 8 cores | 1070 s at accd795 (a flip deck ran beside its first minutes), 1084 s at f291849 with nothing else running, 1516 s at be8ada1, 2719 and 3078 s in two earlier runs of the same benches | | | `.ci/run` |
 
 A motion cycle of the flipping deck costs about 4,400 time points, most of them in the first 0.4 µs of each flip and in its ring, so it takes about 2.8 minutes of one thread on a loaded machine against the 60 s aimed at. CI took 18 to 25 minutes on an otherwise idle machine but up to 51 minutes in other runs, against the 30 minutes aimed at, and the gain and overvoltage benches take most of it (signoff/pending, ci-time).
 
@@ -121,7 +125,7 @@ make test     # the project's own tests (pytest)
 make corners  # signoff run on the configuration
 ```
 
-`make typ`, `make coldstart` and `make slow` run the gain, cold-start and detection benches of the sign-off configuration at tt (detection at the nominal mismatch seed). `make flip` runs the flip deck and `make imbalance` the gain bench's flipping deck with HB loaded 20% heavier than HA; both benches stand in the configuration with no row, so `signoff run` leaves them out, and so does the bias bench (benches/bias.sp), run by hand over mismatch seeds with `signoff sim signoff/fogflip.toml bias --corner tt --samples 8`. The gain, detection, overvoltage and cold-start benches use circuits/fogflip_cosim.sp, which make writes from fogflip.sp with the tracker run in Icarus. `make flip-step` reruns the flip deck at a ten times finer step, which takes over an hour, so `make test` leaves it out. `make crossed` runs the short bench of each block at four crossings of the specification's ranges outside CI (benches/crossed.toml) and writes doc/crossed-corners.md. Two of those crossings, where the driver's timers once failed, stay in CI as the rows of signoff/crossed.toml. `.ci/run` builds everything, calls `make test`, runs `signoff run` on every configuration in signoff/ side by side and prints their output, signoff/pending and its own time.
+`make typ`, `make coldstart` and `make slow` run the gain, cold-start and detection benches of the sign-off configuration at tt (detection at the nominal mismatch seed). `make flip` runs the flip deck and `make imbalance` the gain bench's flipping deck with HB loaded 20% heavier than HA; both benches stand in the configuration with no row, so `signoff run` leaves them out, and so does the bias bench (benches/bias.sp), run by hand over mismatch seeds with `signoff sim signoff/fogflip.toml bias --corner tt --samples 8`. The gain, detection, overvoltage and cold-start benches use circuits/fogflip_cosim.sp, which make writes from fogflip.sp with the tracker run in Icarus. `make flip-step` reruns the flip deck at a ten times finer step, which takes over an hour, so `make test` leaves it out. The delay-line bench (benches/delayline.sp) runs the delay line from the bias block over codes on both sides and judges its ranges. `make crossed` runs the short bench of each block at four crossings of the specification's ranges outside CI (benches/crossed.toml) and writes doc/crossed-corners.md. Two of those crossings, where the driver's timers once failed, stay in CI as the rows of signoff/crossed.toml. `.ci/run` builds everything, calls `make test`, runs `signoff run` on every configuration in signoff/ side by side and prints their output, signoff/pending and its own time.
 
 ## Layout of the repository
 
