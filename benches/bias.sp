@@ -1,6 +1,9 @@
 bias: the 5 nA outputs and the core's drop, each output into a receiving diode
 
-vsup sup 0 dc {vdd}
+* store through the board
+vsup sup_src 0 dc {vdd}
+rsup sup_src sup 1
+csup sup 0 22n
 xbias sup 0 ib_deta ib_detb ib_ldo ib_sup ib_drv ib_dly vb_ls bias_ok bias
 cbok bias_ok 0 50f
 

@@ -8,8 +8,11 @@ delay line: delay per code and side, clean edges, idle current
 .option method=gear
 
 * supplies
-vvddl VDDL 0 {vddl}
-vstore STORE 0 {vdd}
+vvddl vddl_src 0 {vddl}
+rvddl vddl_src VDDL 10
+vstore store_src 0 {vdd}
+rstore store_src STORE 1
+cstore STORE 0 22n
 
 * bias block on the store, each unused output on its receiving diode, and its delay-line output metered
 xbias STORE 0 ib_deta ib_detb ib_ldo ib_sup ib_drv MIRROR vb_ls bias_ok bias

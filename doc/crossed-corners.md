@@ -52,10 +52,10 @@ Every figure is one run of `signoff sim benches/crossed.toml BENCH --corner CROS
 | detector | detector_rise, nominal figure | at least -110, at most -40, not judged | -63.294 mV | -79.24 mV | -79.456 mV | -63.295 mV |
 | detector | detector_fall, nominal figure | at least -220, at most -100, not judged | -128.03 mV | -152.22 mV | -152.14 mV | -128.03 mV |
 | detector | detector_delay, nominal figure | at most 6, not judged | 4.0299 us | 2.9673 us | 2.9681 us | 4.03 us |
-| delayline | delayline_a_shortest | at most 4.5 | met 3.60778 us | met 3.65135 us | met 4.29091 us | met 3.12851 us |
-| delayline | delayline_a_longest | at least 11 | met 13.3512 us | met 12.9547 us | met 16.1626 us | met 11.255 us |
-| delayline | delayline_b_shortest | at most 1.2 | met 0.828696 us | met 0.834292 us | met 1.06228 us | met 0.678792 us |
-| delayline | delayline_b_longest | at least 3.5 | met 4.33191 us | met 4.12882 us | met 5.26346 us | met 3.60356 us |
+| delayline | delayline_a_shortest | at most 4.5 | met 3.60785 us | met 3.65133 us | met 4.29089 us | met 3.12858 us |
+| delayline | delayline_a_longest | at least 11 | met 13.3512 us | met 12.9511 us | met 16.1603 us | met 11.2548 us |
+| delayline | delayline_b_shortest | at most 1.2 | met 0.828747 us | met 0.834603 us | met 1.06228 us | met 0.678843 us |
+| delayline | delayline_b_longest | at least 3.5 | met 4.33199 us | met 4.12896 us | met 5.25936 us | met 3.60366 us |
 | delayline | delayline_monotonic | at least 1 | met 1 | met 1 | met 1 | met 1 |
 | tracker_cosim | tracker_cosim_codes | at most 0 | met 0 | met 0 | met 0 | met 0 |
 | tracker_cosim | tracker_codes | at most 0 | met 0 | met 0 | met 0 | met 0 |
