@@ -30,7 +30,7 @@ VREF must be 1.2 V. The LDO output (1.5 VREF), the VDDL_OK and PG thresholds and
 
 ## Results
 
-No layout has been drawn, so every figure below comes from the schematic. Unless a row says otherwise, the figures come from one run of `.ci/run` on a clean clone of this repository at accd795 with the shared documents beside it and an empty HOME (`signoff run signoff/fogflip.toml`, 8 cores, SIGNOFF OPEN, 57 of 61 specification items met). A row of the specification that is not met yet, and every part that is not built, stands in signoff/pending with its reason.
+No layout has been drawn, so every figure below comes from the schematic. Unless a row says otherwise, the figures come from one run of `.ci/run` on a clean clone of this repository at 95597f5 with the shared documents beside it and an empty HOME (`signoff run signoff/fogflip.toml`, 8 cores, SIGNOFF OPEN, 57 of 61 specification items met). A row of the specification that is not met yet, and every part that is not built, stands in signoff/pending with its reason.
 
 | Row | Limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -62,8 +62,8 @@ The rows of the project's own, from the same run:
 | coldstart_switch_before_ok | at most 1 mA | 0.107 mA | 0.114 mA | 0.088 mA |
 | late_reference_pg | within 60 ms of VREF | 5.612 ms | 8.642 ms | 4.506 ms |
 | late and low reference: PG or VDDL_OK early | 0 ms | 0 | 0 | 0 |
-| delayline_a_shortest, delayline_a_longest | side A code 0 at most 4.5 µs, code 63 at least 11 µs | 3.39 / 12.53 µs | 4.13 / 15.69 µs | 3.27 / 11.60 µs |
-| delayline_b_shortest, delayline_b_longest | side B code 0 at most 1.2 µs, code 63 at least 3.5 µs | 0.77 / 4.03 µs | 0.99 / 5.15 µs | 0.74 / 3.69 µs |
+| delayline_a_shortest, delayline_a_longest | side A code 0 at most 4.5 µs, code 63 at least 11 µs | 3.39 / 12.53 µs | 4.12 / 15.69 µs | 3.27 / 11.59 µs |
+| delayline_b_shortest, delayline_b_longest | side B code 0 at most 1.2 µs, code 63 at least 3.5 µs | 0.77 / 4.02 µs | 0.99 / 5.15 µs | 0.74 / 3.69 µs |
 | delayline_monotonic | every code longer than the one below | 1 | 1 | 1 |
 
 The detector trips below ground, at about -70 mV on a rising leg and -140 mV on a falling one, because at 1 Hz the leg is still about 0.2 V below ground when the motion reverses (doc/failures/detector-trip-above-ground.md). With VREF absent or at 0.9 V, PG and VDDL_OK stay low, and power-good follows the reference's arrival (doc/failures/coldstart-reference-absent.md).
@@ -90,7 +90,7 @@ Runs outside CI, at tt on the schematic:
 | `make imbalance` (flipping deck, HB 20% heavier than HA) | 2 timely flips, eta_contact 0.8804, no event without its cause, hold_step_ns 363.2; at accd795 |
 | `make flip` (contact, separated and reset-mid-flip runs, tracker in transistors, `chgtol=1e-16`) | eta_contact 0.8838, eta_separated 0.9336, one flip each, codes A 28 to 30 and B 25 to 33 at their strobes; reset 3.7 µs into the contact flip opened the switch at 10.78 mA, LX stayed within -0.86 and 5.89 V, the legs within 3.59 and 6.34 V, and no STROBE edge came while reset was held; at accd795 |
 | the same deck at the default charge tolerance | the transistor tracker's codes moved with no strobe and both flips ran past their half period (doc/failures/flip-deck-tracker-codes.md) |
-| `make crossed` (short benches at four crossings of the specification's ranges) | doc/crossed-corners.md, run at accd795: every row met at every crossing, driver_arm 17.61 to 21.63 µs, driver_blank 48.31 to 55.11 µs, and the delay line's code 0 at most 4.29 µs on side A and 1.06 µs on side B, its code 63 at least 11.26 and 3.60 µs. With MIM timing capacitors the driver's two timers had left their windows at two crossings (doc/failures/driver-timers-crossed.md), and the delay line had missed its ranges (doc/failures/delayline-range-corners.md) |
+| `make crossed` (short benches at four crossings of the specification's ranges) | doc/crossed-corners.md, run at accd795 and for the delay line again at 95597f5: every row met at every crossing, driver_arm 17.61 to 21.63 µs, driver_blank 48.31 to 55.11 µs, and the delay line's code 0 at most 4.29 µs on side A and 1.06 µs on side B, its code 63 at least 11.26 and 3.60 µs. With MIM timing capacitors the driver's two timers had left their windows at two crossings (doc/failures/driver-timers-crossed.md), and the delay line had missed its ranges (doc/failures/delayline-range-corners.md) |
 
 ## Simulation time
 
@@ -111,7 +111,7 @@ Every figure is one thread of ngspice 45 a deck, on the schematic, with KLU in t
 | imbalance run, flipping deck alone | 6.8 min beside the flip deck at f291849, 28.9 min on a loaded machine earlier | | | `make imbalance` |
 | driver bench at the two crossings of signoff/crossed.toml, beside the run of signoff/fogflip.toml | 524 s for both | | | `.ci/run` at f291849 |
 | delay-line bench | 51 s | | | `signoff sim`, bench delayline, alone |
-| whole of CI on a clean clone, 8 cores | 1070 s at accd795 (a flip deck ran beside its first minutes), 1084 s at f291849 with nothing else running, 1516 s at be8ada1, 2719 and 3078 s in two earlier runs of the same benches | | | `.ci/run` |
+| whole of CI on a clean clone, 8 cores | 1100 s at 95597f5, 1070 s at accd795 (a flip deck ran beside its first minutes), 1084 s at f291849 with nothing else running, 1516 s at be8ada1, 2719 and 3078 s in two earlier runs of the same benches | | | `.ci/run` |
 
 A motion cycle of the flipping deck costs about 4,400 time points, most of them in the first 0.4 µs of each flip and in its ring, so it takes about 2.8 minutes of one thread on a loaded machine against the 60 s aimed at. CI took 18 to 25 minutes on an otherwise idle machine but up to 51 minutes in other runs, against the 30 minutes aimed at, and the gain and overvoltage benches take most of it (signoff/pending, ci-time).
 
