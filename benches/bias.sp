@@ -18,6 +18,7 @@ xldo ib_ldo ib_ldo 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2
 xsup ib_sup ib_sup 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xls sup vb_ls 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=4 ad=58 as=58 pd=30 ps=30
 
+.save i(vdrv) i(vdly) v(xbias.x)
 .control
 tran 10u 3m
 meas tran idrv avg i(vdrv) from=2.5m to=3m
