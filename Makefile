@@ -51,7 +51,7 @@ imbalance: all
 # and a run whose log is in build/crossed is not run again
 CROSSED_CONFIG := benches/crossed.toml
 CROSSED_CORNERS := ss_cold_typrc ff_hot_low_supply ff_hot_rc_high ss_cold_rc_low
-CROSSED_BENCHES := driver coldstart startup loops clamp detector delayline tracker_cosim op
+CROSSED_BENCHES := driver coldstart startup loops clamp detector delayline bias tracker_cosim op
 crossed_corner = $(firstword $(foreach corner,$(CROSSED_CORNERS),$(if $(filter %_$(corner),$(1)),$(corner))))
 crossed_bench = $(patsubst %_$(call crossed_corner,$(1)),%,$(1))
 CROSSED_LOGS := $(foreach bench,$(CROSSED_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/crossed/$(bench)_$(corner).log))

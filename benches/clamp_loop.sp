@@ -40,8 +40,8 @@ cclamping CLAMPING 0 10f
 * operating point off the unstable middle of the hysteresis
 .nodeset v(xsup.over)=5.3 v(xsup.over_n)=0 v(xsup.low)=0 v(xsup.good)=5.3 v(xsup.no_bias)=0 v(xsup.bias_ok)=5.3 v(PG)=5.3 v(CLAMPING)=5.3
 * the bias block's running state near 5.33 v, so that each operating point starts close to it
-.nodeset v(xbias.vp)=4.44 v(xbias.vpc)=3.46 v(xbias.c)=0.99 v(xbias.a)=0.59 v(xbias.x)=0.027 v(xbias.s)=0 v(xbias.sb)=5.33
-+ v(xbias.d)=5.32 v(xbias.g1)=0 v(xbias.g1b)=5.33 v(xbias.u)=5.33 v(xbias.ub)=0 v(BIAS_OK)=5.33 v(VB_LS)=0.116
+.nodeset v(xbias.vp)=4.39 v(xbias.vpc)=3.38 v(xbias.c)=1.13 v(xbias.a)=0.63 v(xbias.x)=0.073 v(xbias.s)=0 v(xbias.sb)=5.33
++ v(xbias.d)=5.32 v(xbias.g1)=0 v(xbias.g1b)=5.33 v(xbias.u)=5.33 v(xbias.ub)=0 v(BIAS_OK)=5.33 v(VB_LS)=0.13
 
 .control
 set worst = 360

@@ -122,8 +122,8 @@ xhen hs hended 0 drv_hold r=5000 c=14
 xhfl hs hfloat 0 drv_hold r=8000 c=8.5
 
 * the bias block's self-biased core, at its running point
-.nodeset v(xbias.vp)=4.107 v(xbias.vpc)=3.126 v(xbias.a)=0.594 v(xbias.c)=0.999 v(xbias.x)=0.027
-+ v(xbias.nb)=0.311 v(xbias.v1)=4.185 v(xbias.d)=4.99 v(xbias.rd)=4.27 v(xbias.nd)=0.55
+.nodeset v(xbias.vp)=4.058 v(xbias.vpc)=3.053 v(xbias.a)=0.635 v(xbias.c)=1.131 v(xbias.x)=0.073
++ v(xbias.nb)=0.373 v(xbias.v1)=4.152 v(xbias.d)=4.99 v(xbias.rd)=4.24 v(xbias.nd)=0.59
 
 .csparam vdd={vdd}
 

@@ -30,11 +30,19 @@ rrst rst_src rst_n 10k
 xdut ha hb lx vstore_pin 0 vref pg flip_en rst_n fogflip
 cpg pg 0 1p
 
-.option method=gear klu
+* harvester at contact, so HA low. The top devices of the bridge form a bistable pair, and from the
+* nodesets alone the operating point could settle both legs near 4.45 V
+.ic v(ha)=0.1 v(hb)={vdd}
+
+* the tracker runs in transistors, so that its leakage counts. Its flip-flops hold their state by
+* feedback alone, and at the default charge tolerance ngspice moved its codes with no strobe and once
+* left a bit between the rails, drawing 14 uA; the flip deck's tolerances and a 2 us step keep them
+.option method=gear klu chgtol=1e-16 trtol=1
 .save i(vstore) v(vstore_pin) v(xdut.flip) v(xdut.strobe) v(xdut.xbr.ga) v(xdut.xbr.gb) v(xdut.boot) v(xdut.sw_s) v(ha) v(hb) v(xdut.vddl)
++ v(xdut.ca0) v(xdut.ca1) v(xdut.ca2) v(xdut.ca3) v(xdut.ca4) v(xdut.ca5) v(xdut.cb0) v(xdut.cb1) v(xdut.cb2) v(xdut.cb3) v(xdut.cb4) v(xdut.cb5)
 .control
-tran 10u 40m
-wrdata quiescent.txt v(vstore_pin) v(xdut.flip) v(xdut.strobe)
+tran 10u 40m 0 2u
+wrdata quiescent.txt v(vstore_pin) v(xdut.flip) v(xdut.strobe) v(xdut.vddl) v(xdut.ca0) v(xdut.ca1) v(xdut.ca2) v(xdut.ca3) v(xdut.ca4) v(xdut.ca5) v(xdut.cb0) v(xdut.cb1) v(xdut.cb2) v(xdut.cb3) v(xdut.cb4) v(xdut.cb5)
 * the last 15 ms: the harvester has been still for 20 ms and every timer has run out
 meas tran istore avg i(vstore) from=25m to=40m
 let iq_na = -istore * 1e9

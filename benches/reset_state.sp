@@ -2,14 +2,14 @@
 * the deck names the legs ha, hb and lx
 
 * bias core and its start-up, idle once the core runs
-.nodeset v(xdut.xbias.a)=0.59 v(xdut.xbias.c)=0.99 v(xdut.xbias.x)=0.027 v(xdut.xbias.nb)=0.30
-.nodeset v(xdut.xbias.vp)={vdd-0.89} v(xdut.xbias.vpc)={vdd-1.86} v(xdut.xbias.v1)={vdd-0.81}
-.nodeset v(xdut.xbias.na)={vdd-0.76} v(xdut.xbias.nc)={vdd-0.76}
+.nodeset v(xdut.xbias.a)=0.63 v(xdut.xbias.c)=1.13 v(xdut.xbias.x)=0.073 v(xdut.xbias.nb)=0.37
+.nodeset v(xdut.xbias.vp)={vdd-0.94} v(xdut.xbias.vpc)={vdd-1.95} v(xdut.xbias.v1)={vdd-0.85}
+.nodeset v(xdut.xbias.na)={vdd-0.78} v(xdut.xbias.nc)={vdd-0.78}
 .nodeset v(xdut.xbias.d)={vdd} v(xdut.xbias.s)=0 v(xdut.xbias.sb)={vdd}
 .nodeset v(xdut.xbias.g1)=0 v(xdut.xbias.g1b)={vdd} v(xdut.xbias.u)={vdd} v(xdut.xbias.ub)=0
 
 * vb_ls replica loop
-.nodeset v(xdut.xbias.rd)={vdd-0.72} v(xdut.xbias.nd)=0.54 v(xdut.vb_ls)=0.12
+.nodeset v(xdut.xbias.rd)={vdd-0.76} v(xdut.xbias.nd)=0.59 v(xdut.vb_ls)=0.13
 
 * ldo loop
 .nodeset v(xdut.vddl)=1.81 v(xdut.xldo.gate)=2.8 v(xdut.xldo.tail)=0.45

@@ -59,12 +59,12 @@ xprecharge RAMP START VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=
 xcap_base RAMP VDDL sky130_fd_pr__cap_mim_m3_1 w=13.88 l=13.88 $ 0.40 pF, side b at code 0
 xcap_side RAMP PLATE_SIDE sky130_fd_pr__cap_mim_m3_1 w=4.695 l=4.695 $ 47 fF more for side a at code 0
 xswitch_side PLATE_SIDE SIDE VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcap0 RAMP PLATE0 sky130_fd_pr__cap_mim_m3_1 w=2.828 l=2.828 m=1 $ unit of 18 fF, one cell repeated to keep the ratios
-xcap1 RAMP PLATE1 sky130_fd_pr__cap_mim_m3_1 w=2.828 l=2.828 m=2
-xcap2 RAMP PLATE2 sky130_fd_pr__cap_mim_m3_1 w=2.828 l=2.828 m=4
-xcap3 RAMP PLATE3 sky130_fd_pr__cap_mim_m3_1 w=2.828 l=2.828 m=8
-xcap4 RAMP PLATE4 sky130_fd_pr__cap_mim_m3_1 w=2.828 l=2.828 m=16
-xcap5 RAMP PLATE5 sky130_fd_pr__cap_mim_m3_1 w=2.828 l=2.828 m=32
+xcap0 RAMP PLATE0 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95 m=1 $ unit of 19.6 fF, one cell repeated to keep the ratios
+xcap1 RAMP PLATE1 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95 m=2
+xcap2 RAMP PLATE2 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95 m=4
+xcap3 RAMP PLATE3 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95 m=8
+xcap4 RAMP PLATE4 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95 m=16
+xcap5 RAMP PLATE5 sky130_fd_pr__cap_mim_m3_1 w=2.95 l=2.95 m=32
 xswitch0 PLATE0 PICK_N0 VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ off plate floats and stays below VDDL
 xswitch1 PLATE1 PICK_N1 VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xswitch2 PLATE2 PICK_N2 VDDL VDDL sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -118,7 +118,7 @@ xfll FLIP flip_late VSTORE VSS drv_rc r=60 c=16
 xflb flip_late flip_late_n VSTORE VSS drv_inv
 xbli flip_late_n rstn blank_in_n VSTORE VSS drv_nand2
 xblv blank_in_n blank_in VSTORE VSS drv_inv
-xtbl blank_in blankb VSTORE VSS IB drv_dlyr k=1.31 cw=5.8 cl=5.8
+xtbl blank_in blankb VSTORE VSS IB drv_dlyr k=1.28 cw=5.8 cl=5.8
 
 * enable: flips allowed, store not clamping, not blanked, out of reset
 xicl CLAMPING clamp_n VSTORE VSS drv_inv

@@ -218,12 +218,22 @@ The landed blocks were read as netlists and the flip path was simulated in short
      - The long timers discharge NMOS gate capacitors, with the sinks recentred on the spread (doc/failures/driver-timers-crossed.md).
      - signoff/crossed.toml, rows driver_arm_crossed and driver_blank_crossed at those two crossings; make crossed, the short bench of each block at four crossings (doc/crossed-corners.md)
    * - F23
-     - Over 8 mismatch seeds at tt the bias block's 5 nA reference spans 2.06 to 9.52 nA, so the driver's arming runs 8.7 to 42.9 µs and its blanking 23.6 to 115.9 µs, and the first contact flip's width spreads likewise.
+     - Over 8 mismatch seeds at tt the bias block's 5 nA reference spanned 2.06 to 9.52 nA, so the driver's arming ran 8.7 to 42.9 µs and its blanking 23.6 to 115.9 µs, and the first contact flip's width spread likewise.
      - serious
-     - Open (doc/failures/bias-reference-mismatch.md).
-     - bias bench (benches/bias.sp) and driver bench over 8 seeds at tt, run by hand; pending, bias-mismatch
+     - A pair ratio of 8, core legs of four w=16 devices in series, every ratio-setting pmos at least 8 µm wide, and the core at 2.55 nA a branch so that it keeps the old core's rise from slow_cold to fast_hot, which the driver's timers rely on. The outputs spread 3.98 to 5.11 nA over 8 seeds at each corner (doc/failures/bias-reference-mismatch.md).
+     - bias bench, rows bias_driver_current and bias_delayline_current at 8 seeds a corner; driver bench at the three corners and four crossings
    * - F24
      - Fed from the bias block rather than an ideal 5 nA source, the delay line's code 0 was longer than the planned range on both sides at every corner, and at ss, 0 C and 4.5 V with capacitors low its code 63 fell short.
      - minor
      - A smaller base capacitor and a larger unit widen both ranges (doc/failures/delayline-range-corners.md).
      - delay-line bench, rows delayline_a_shortest to delayline_monotonic at every corner, and at four crossings (make crossed)
+   * - F25
+     - With the rebuilt bias block the quiescent bench read 14.46 µA: its operating point had left both legs near 4.45 V, and from a contact start ngspice accepted a tracker bit between the rails at a 4.4 µs step, which pulled VDDL to 1.61 V and reset the tracker. Its codes also moved with no strobe at the default charge tolerance.
+     - serious
+     - The deck starts the legs as at contact, runs the transistor tracker at the flip deck's tolerances with a 2 µs step, and its post rejects a code change with no strobe or a bit between the rails (doc/failures/quiescent-tracker-midrail.md).
+     - quiescent bench, row iq at tt, with its post's checks
+   * - F26
+     - The delay line's long ends fell short at ss, 0 C and 4.5 V with capacitors low (10.85 and 3.47 µs) once the rebuilt bias block ran 4 percent higher there.
+     - minor
+     - The unit capacitor grew from 2.828 to 2.95 µm square (doc/failures/delayline-range-corners.md).
+     - delay-line bench at every corner, and at four crossings (make crossed)

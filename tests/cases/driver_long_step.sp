@@ -24,8 +24,8 @@ xrdd ib_dly ib_dly 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2
 xlsa vs vb_ls 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=4 ad=58 as=58 pd=30 ps=30
 xlsb vs vb_ls 0 0 sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=4 ad=58 as=58 pd=30 ps=30
 cbok bias_ok 0 50f
-.nodeset v(xbias.vp)=4.107 v(xbias.vpc)=3.126 v(xbias.a)=0.594 v(xbias.c)=0.999 v(xbias.x)=0.027
-+ v(xbias.nb)=0.311 v(xbias.v1)=4.185 v(xbias.d)=4.99 v(xbias.rd)=4.27 v(xbias.nd)=0.55
+.nodeset v(xbias.vp)=4.058 v(xbias.vpc)=3.053 v(xbias.a)=0.635 v(xbias.c)=1.131 v(xbias.x)=0.073
++ v(xbias.nb)=0.373 v(xbias.v1)=4.152 v(xbias.d)=4.99 v(xbias.rd)=4.24 v(xbias.nd)=0.59
 
 * harvester at contact ringing through the inductor, legs held by 1 Mohm
 chv ha hb 5.5n

@@ -24,39 +24,41 @@ Every figure is one run of `signoff sim benches/crossed.toml BENCH --corner CROS
 | driver | driver_contact_flip | at least 1, at most 1 | met 1 | met 1 | met 1 | met 1 |
 | driver | driver_separated_flip | at least 1, at most 1 | met 1 | met 1 | met 1 | met 1 |
 | driver | driver_drive | at least 3 | met 3.17956 V | met 3.53121 V | met 4.20843 V | met 3.16401 V |
-| driver | driver_droop | at most 5 | met 3.58798 % | met 4.25087 % | met 2.552 % | met 4.7112 % |
-| driver | driver_vgs | at most 5.5 | met 3.95369 V | met 4.1862 V | met 4.86572 V | met 3.93893 V |
-| driver | driver_boot | at most 10.5 | met 7.05677 V | met 7.5368 V | met 8.87862 V | met 7.0462 V |
-| driver | driver_ended_contact | at least 2.5 | met 4.50181 V | met 4.50264 V | met 5.19973 V | met 4.50308 V |
-| driver | driver_ended_separated | at most 0.5 | met 1.98778e-06 V | met 2.9994e-06 V | met 2.10439e-06 V | met 2.72291e-06 V |
-| driver | driver_mirror_step | at most 0.5 | met 0.000423379 V | met 0.000493692 V | met 0.000500198 V | met 0.000434719 V |
-| driver | driver_arm | at least 15, at most 25 | met 17.7007 us | met 20.6566 us | met 21.6349 us | met 17.6109 us |
-| driver | driver_blank | at least 45, at most 60 | met 48.3062 us | met 53.1821 us | met 55.1052 us | met 48.3311 us |
-| driver | driver_deglitch | at least 300, at most 1000 | met 495.501 ns | met 415.697 ns | met 718.542 ns | met 373.485 ns |
-| driver | driver_flip_write | at most 0.33 | met 0.0383416 | met 0.0385087 | met 0.0294296 | met 0.0416803 |
-| driver | driver_flip_clear | at most 0.33 | met 0.0367884 | met 0.0270317 | met 0.0328472 | met 0.0307349 |
-| driver | driver_side_write | at most 0.33 | met 0.0693742 | met 0.0696493 | met 0.0541591 | met 0.0758617 |
-| driver | driver_ended_write | at most 0.33 | met 0.0148881 | met 0.0150034 | met 0.0101932 | met 0.0172469 |
-| driver | driver_float_write | at most 0.33 | met 0.051043 | met 0.0537599 | met 0.0379256 | met 0.0571119 |
+| driver | driver_droop | at most 5 | met 3.58801 % | met 4.25087 % | met 2.55197 % | met 4.7112 % |
+| driver | driver_vgs | at most 5.5 | met 3.95369 V | met 4.1862 V | met 4.86572 V | met 3.93892 V |
+| driver | driver_boot | at most 10.5 | met 7.05677 V | met 7.53677 V | met 8.87862 V | met 7.04622 V |
+| driver | driver_ended_contact | at least 2.5 | met 4.50181 V | met 4.50264 V | met 5.19972 V | met 4.50308 V |
+| driver | driver_ended_separated | at most 0.5 | met 1.98734e-06 V | met 2.99859e-06 V | met 2.10291e-06 V | met 2.72235e-06 V |
+| driver | driver_mirror_step | at most 0.5 | met 0.000423379 V | met 0.000493684 V | met 0.000500167 V | met 0.000434753 V |
+| driver | driver_arm | at least 15, at most 25 | met 17.0717 us | met 19.1409 us | met 21.7094 us | met 16.9855 us |
+| driver | driver_blank | at least 45, at most 60 | met 47.9974 us | met 50.5011 us | met 56.5831 us | met 48.0224 us |
+| driver | driver_deglitch | at least 300, at most 1000 | met 495.502 ns | met 415.697 ns | met 718.555 ns | met 373.484 ns |
+| driver | driver_flip_write | at most 0.33 | met 0.0383423 | met 0.0385104 | met 0.0294294 | met 0.041681 |
+| driver | driver_flip_clear | at most 0.33 | met 0.0366177 | met 0.0266583 | met 0.0328555 | met 0.0305762 |
+| driver | driver_side_write | at most 0.33 | met 0.0693741 | met 0.0696484 | met 0.0541593 | met 0.0758615 |
+| driver | driver_ended_write | at most 0.33 | met 0.0148881 | met 0.0150033 | met 0.0101932 | met 0.0172469 |
+| driver | driver_float_write | at most 0.33 | met 0.0510426 | met 0.05376 | met 0.0379257 | met 0.0571117 |
 | driver | driver_strobe_reset | at most 0 | met 0 | met 0 | met 0 | met 0 |
-| coldstart | pg_time | at most 60 | met 8.058 ms | met 4.998 ms | met 6.194 ms | met 7.097 ms |
-| coldstart | vddl_at_pg | at least 1.6, at most 1.95 | met 1.764 V | met 1.694 V | met 1.683 V | met 1.772 V |
-| coldstart | coldstart_vddl_max | at most 1.95 | met 1.764 V | met 1.697 V | met 1.686 V | met 1.772 V |
+| coldstart | pg_time | at most 60 | met 6.964 ms | met 4.56 ms | met 5.422 ms | met 6.275 ms |
+| coldstart | vddl_at_pg | at least 1.6, at most 1.95 | met 1.763 V | met 1.713 V | met 1.684 V | met 1.772 V |
+| coldstart | coldstart_vddl_max | at most 1.95 | met 1.763 V | met 1.713 V | met 1.686 V | met 1.773 V |
 | coldstart | coldstart_switch_before_ok | at most 1 | met 0.1144 mA | met 0.0876 mA | met 0.0876 mA | met 0.1144 mA |
 | startup | startup | at least 1, at most 1 | met 1 | met 1 | met 1 | met 1 |
-| loops | ldo_stability | at least 45 | met 50.302 deg | met 90.7333 deg | met 90.6988 deg | met 50.2056 deg |
-| loops | clamp_stability | at least 45 | met 87.4898 deg | met 87.6914 deg | met 87.9293 deg | met 87.3333 deg |
-| clamp | clamp_onset | at least 5.25 | met 5.33148 V | met 5.35129 V | met 5.35131 V | met 5.33307 V |
+| loops | ldo_stability | at least 45 | met 50.4175 deg | met 90.7273 deg | met 90.6991 deg | met 50.3281 deg |
+| loops | clamp_stability | at least 45 | met 87.4919 deg | met 87.6919 deg | met 87.9301 deg | met 87.3353 deg |
+| clamp | clamp_onset | at least 5.25 | met 5.3314 V | met 5.35128 V | met 5.35134 V | met 5.33299 V |
 | detector | detector_edges | at least 0, at most 0 | met 0 | met 0 | met 0 | met 0 |
 | detector | detector_vgs | at most 5.5 | met 4.59442 V | met 4.52876 V | met 5.2278 V | met 4.58688 V |
 | detector | detector_rise, nominal figure | at least -110, at most -40, not judged | -63.294 mV | -79.24 mV | -79.456 mV | -63.295 mV |
 | detector | detector_fall, nominal figure | at least -220, at most -100, not judged | -128.03 mV | -152.22 mV | -152.14 mV | -128.03 mV |
 | detector | detector_delay, nominal figure | at most 6, not judged | 4.0299 us | 2.9673 us | 2.9681 us | 4.03 us |
-| delayline | delayline_a_shortest | at most 4.5 | met 3.60785 us | met 3.65133 us | met 4.29089 us | met 3.12858 us |
-| delayline | delayline_a_longest | at least 11 | met 13.3512 us | met 12.9511 us | met 16.1603 us | met 11.2548 us |
-| delayline | delayline_b_shortest | at most 1.2 | met 0.828747 us | met 0.834603 us | met 1.06228 us | met 0.678843 us |
-| delayline | delayline_b_longest | at least 3.5 | met 4.33199 us | met 4.12896 us | met 5.25936 us | met 3.60366 us |
+| delayline | delayline_a_shortest | at most 4.5 | met 3.47801 us | met 3.38577 us | met 4.3009 us | met 3.01873 us |
+| delayline | delayline_a_longest | at least 11 | met 13.6676 us | met 12.7597 us | met 17.1738 us | met 11.53 us |
+| delayline | delayline_b_shortest | at most 1.2 | met 0.798752 us | met 0.774581 us | met 1.06413 us | met 0.648883 us |
+| delayline | delayline_b_longest | at least 3.5 | met 4.46115 us | met 4.08816 us | met 5.61831 us | met 3.72056 us |
 | delayline | delayline_monotonic | at least 1 | met 1 | met 1 | met 1 | met 1 |
+| bias | bias_driver_current, nominal figure | at least 3.75, at most 6.25, not judged | 4.2606 nA | 4.4155 nA | 4.5603 nA | 4.2606 nA |
+| bias | bias_delayline_current, nominal figure | at least 3.75, at most 6.25, not judged | 4.2606 nA | 4.4155 nA | 4.5603 nA | 4.2606 nA |
 | tracker_cosim | tracker_cosim_codes | at most 0 | met 0 | met 0 | met 0 | met 0 |
 | tracker_cosim | tracker_codes | at most 0 | met 0 | met 0 | met 0 | met 0 |
 | op | reset_op | at most 0 | met 0 | met 0 | met 0 | met 0 |

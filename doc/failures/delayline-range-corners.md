@@ -20,3 +20,7 @@ With the third attempt, over the seven corners:
 | side B, code 63 | at least 3.5 µs | 3.60 µs (ss_cold_rc_low) | 5.26 µs |
 
 At tt a step is 0.136 to 0.172 µs on side A and 0.047 to 0.059 µs on side B, and the tracker's reset codes 28 and 25 give 7.45 and 2.06 µs, against half periods of about 7.4 and 2.1 µs for the harvester's 5.5 and 0.45 nF with the 1 mH inductor.
+
+## After the bias block's mismatch fix
+
+The bias block was rebuilt for matching (doc/failures/bias-reference-mismatch.md), and its 5 nA output now reads 4.26 nA at slow_cold where it read 4.11 nA. The crossed run at ss, 0 C and 4.5 V with capacitors low (`make crossed`, schematic) then missed both long ends: side A code 63 at 10.85 µs and side B at 3.47 µs. The unit grew from 2.828 to 2.95 µm square (about 19.6 fF), with the base capacitor and the sinks unchanged. Over the seven corners side A then spans 3.02 to 4.30 µs at code 0 and 11.53 to 17.17 µs at code 63, and side B 0.65 to 1.06 µs and 3.72 to 5.62 µs, the long ends lowest at ss_cold_rc_low and the short ends highest at ff_hot_rc_high. At tt, code 28 on side A gives 7.73 µs. Over 8 mismatch seeds at tt (`signoff sim signoff/fogflip.toml delayline --corner tt --samples 8`), side A's code 28 spans 6.67 to 8.35 µs and its code 63 11.40 to 14.26 µs.

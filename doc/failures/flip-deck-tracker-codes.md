@@ -4,6 +4,6 @@ The flip deck (benches/flip.sp, `make flip`) keeps the tracker in transistors, b
 
 The first rerun under KLU also fell back to a transient start of its operating point, so the flip deck keeps the default solver (doc/failures/tools-ngspice-klu-op.md).
 
-Fix: the flip deck keeps `chgtol=1e-16 trtol=1`, which held the transistor tracker in earlier runs of this deck. Rerun so at tt (schematic, the same scratch copy), each run flipped once and each code moved by one step at its strobe (A from 28 to 20, B from 25 to 17), with eta_contact 0.8548 and eta_separated 0.8209, in 69 minutes of one thread on a loaded machine. The quiescent bench, which also runs the tracker in transistors, measures only the store current, which a flip-flop's state barely moves.
+Fix: the flip deck keeps `chgtol=1e-16 trtol=1`, which held the transistor tracker in earlier runs of this deck. Rerun so at tt (schematic, the same scratch copy), each run flipped once and each code moved by one step at its strobe (A from 28 to 20, B from 25 to 17), with eta_contact 0.8548 and eta_separated 0.8209, in 69 minutes of one thread on a loaded machine. The quiescent bench also runs the tracker in transistors, and a flip-flop that ngspice leaves between the rails draws microamperes there (doc/failures/quiescent-tracker-midrail.md).
 
 The reset run asserted RST_N 3.7 µs into the contact flip: the switch opened at 10.78 mA, LX stayed within -0.86 V and 5.89 V, the legs within 3.59 V and 6.34 V, and no STROBE edge came while reset was held.
