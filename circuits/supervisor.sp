@@ -75,14 +75,18 @@ xaff VSTORE amp_tail sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 * shunt: 300 uA near 1 v of gate; kept small because its gate charge sets the wake-up time
 xsh VSTORE shunt_gate VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=20 l=0.5 nf=2 ad=5.8 as=5.8 pd=41.2 ps=41.2
 
-* overvoltage comparator: nmos pair 7:8, so it trips 7 mV of tap above vref (5.23 v); a narrow
-* long finger joins the tap side while over is high for about 15 mV of store hysteresis; 1.5 nA tail, 1 nA second stage
-xot over_first c3 over_tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=7 l=4 nf=7 ad=2.03 as=2.03 pd=18.1 ps=18.1
+* overvoltage comparator: nmos pair 5:8, so it trips about 16 mV of tap above vref (5.27 v); a narrow
+* long finger joins the tap side while over is high for store hysteresis; 1.5 nA tail, 1 nA second stage.
+* At 7:8 (5.23 v) the divider's mismatch (the tap spread 1.196 to 1.208 V over 8 seeds at a 5.2 V store)
+* left 2 of 8 seeds at fast_hot clamping at 5.2 V, the top of the store's range
+xot over_first c3 over_tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=5 l=4 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9
 xoh over_first c3 over_switch VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xos over_switch over over_tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xor over_mirror VREF over_tail VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=4 nf=8 ad=2.32 as=2.32 pd=20.6 ps=20.6
-xomd over_mirror over_mirror VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xomo over_first over_mirror VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the mirror runs in weak inversion, where its offset moves the threshold one for one: 120 um2 each gives
+* 1.1 mV of threshold mismatch against 6 mV at w=1 l=4
+xomd over_mirror over_mirror VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xomo over_first over_mirror VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=6 l=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xotb over_tail IB_SUP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=8 ad=0.435 as=0.435 pd=3.58 ps=3.58
 xo2p over over_first VSTORE VSTORE sky130_fd_pr__pfet_g5v0d10v5 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xo2n over IB_SUP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58

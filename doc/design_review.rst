@@ -237,3 +237,8 @@ The landed blocks were read as netlists and the flip path was simulated in short
      - minor
      - The unit capacitor grew from 2.828 to 2.95 µm square (doc/failures/delayline-range-corners.md).
      - delay-line bench at every corner, and at four crossings (make crossed)
+   * - F27
+     - The overvoltage comparator's threshold, about 5.23 V, lay 30 mV above the 5.2 V store of fast_hot, and its weak-inversion mirror and the store divider spread it by more: 3 of 8 seeds at fast_hot held CLAMPING at 5.2 V and gave no flip.
+     - serious
+     - The comparator's pair at 5:8 (about 5.27 V) and its mirror at 120 µm² a device (doc/failures/supervisor-overvoltage-margin.md).
+     - detection bench, rows detect_once and detect_drop at 8 seeds a corner; clamp bench, clamp_onset; overvoltage bench

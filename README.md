@@ -125,7 +125,7 @@ make test     # the project's own tests (pytest)
 make corners  # signoff run on the configuration
 ```
 
-`make typ`, `make coldstart` and `make slow` run the gain, cold-start and detection benches of the sign-off configuration at tt (detection at the nominal mismatch seed). `make flip` runs the flip deck and `make imbalance` the gain bench's flipping deck with HB loaded 20% heavier than HA; both benches stand in the configuration with no row, so `signoff run` leaves them out, and so does the bias bench (benches/bias.sp), run by hand over mismatch seeds with `signoff sim signoff/fogflip.toml bias --corner tt --samples 8`. The gain, detection, overvoltage and cold-start benches use circuits/fogflip_cosim.sp, which make writes from fogflip.sp with the tracker run in Icarus. `make flip-step` reruns the flip deck at a ten times finer step, which takes over an hour, so `make test` leaves it out. The delay-line bench (benches/delayline.sp) runs the delay line from the bias block over codes on both sides and judges its ranges. `make crossed` runs the short bench of each block at four crossings of the specification's ranges outside CI (benches/crossed.toml) and writes doc/crossed-corners.md. Two of those crossings, where the driver's timers once failed, stay in CI as the rows of signoff/crossed.toml. `.ci/run` builds everything, calls `make test`, runs `signoff run` on every configuration in signoff/ side by side and prints their output, signoff/pending and its own time.
+`make typ`, `make coldstart` and `make slow` run the gain, cold-start and detection benches of the sign-off configuration at tt (detection at the nominal mismatch seed). `make flip` runs the flip deck and `make imbalance` the gain bench's flipping deck with HB loaded 20% heavier than HA; both benches stand in the configuration with no row, so `signoff run` leaves them out. The bias bench (benches/bias.sp) holds the driver's and the delay line's 5 nA references within a quarter of their value over 8 mismatch seeds a corner. The gain, detection, overvoltage and cold-start benches use circuits/fogflip_cosim.sp, which make writes from fogflip.sp with the tracker run in Icarus. `make flip-step` reruns the flip deck at a ten times finer step, which takes over an hour, so `make test` leaves it out. The delay-line bench (benches/delayline.sp) runs the delay line from the bias block over codes on both sides and judges its ranges. `make crossed` runs the short bench of each block at four crossings of the specification's ranges outside CI (benches/crossed.toml) and writes doc/crossed-corners.md. Two of those crossings, where the driver's timers once failed, stay in CI as the rows of signoff/crossed.toml. `.ci/run` builds everything, calls `make test`, runs `signoff run` on every configuration in signoff/ side by side and prints their output, signoff/pending and its own time.
 
 ## Layout of the repository
 
