@@ -10,3 +10,5 @@ Attempts, each the detection bench at fast_hot over 8 seeds:
 2. The pair at 5:8 as well, which puts the threshold about 16 mV of tap (about 70 mV of store) above VREF. Every seed flipped once, with drop_v 0.090 to 0.097 V.
 
 The shunt's onset, which clamp_onset judges, is a separate amplifier and did not move (5.334 V at tt, 5.351 V at fast_hot).
+
+With the larger mirror, the reset operating point of the op bench at fast_hot fell back to a transient start in CI at a59bda0 (gmin and source stepping failed). Nodesets on the comparator's nodes below its threshold (benches/reset_state.sp) restore a converged operating point at tt, slow_cold and fast_hot.
