@@ -11,4 +11,4 @@ Attempts, each the detection bench at fast_hot over 8 seeds:
 
 The shunt's onset, which clamp_onset judges, is a separate amplifier and did not move (5.334 V at tt, 5.351 V at fast_hot).
 
-With the larger mirror, the reset operating point of the op bench at fast_hot fell back to a transient start in CI at a59bda0 (gmin and source stepping failed). Nodesets on the comparator's nodes below its threshold (benches/reset_state.sp) restore a converged operating point at tt, slow_cold and fast_hot.
+With the larger mirror, the reset operating point of the op bench at fast_hot fell back to a transient start in CI at a59bda0 (gmin and source stepping failed). Nodesets on the comparator's inner nodes and output restored it there, but in CI at 24393dd detection seed 5 at fast_hot then fell back in its turn. Nodesets on the output alone (OVER low, OVER_N at the store, benches/reset_state.sp) gave a converged operating point for both, in the op bench at tt, slow_cold and fast_hot and in that seed's deck.
