@@ -4,6 +4,11 @@ fogflip operating point in reset, store held at its dc value
 .include $ROOT/benches/harvester.sp
 .include $ROOT/benches/reset_state.sp
 
+* overvoltage comparator's output below its threshold: without these this bench's operating point fell
+* back to a transient start at fast_hot. They stay out of the shared reset state, where they left
+* detection seeds at fast_hot unconverged instead
+.nodeset v(xdut.xsup.over)=0 v(xdut.xsup.over_n)={vdd}
+
 * harvester at rest at contact, off-chip inductor and board parts on lx
 xharv ha hb harvester freq=200 cycles=0
 lflip ha lxi 1m

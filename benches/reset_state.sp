@@ -19,11 +19,6 @@
 .nodeset v(xdut.xsup.amp_tail)=2.4 v(xdut.xsup.amp_mirror)=0.5 v(xdut.xsup.shunt_gate)=0.005
 .nodeset v(xdut.xsup.follow)={vdd-0.55}
 
-* overvoltage comparator's output below its threshold: with its larger mirror, the op bench's operating
-* point at fast_hot fell back to a transient start without these, and with the comparator's inner nodes
-* hinted as well one detection seed at fast_hot did
-.nodeset v(xdut.xsup.over)=0 v(xdut.xsup.over_n)={vdd}
-
 * detectors above their rise threshold, with the foot of each bias stack hinted: without it the
 * reset operating point of the detection bench fell back to a transient start at one mismatch seed
 .nodeset v(xdut.xdeta.tap)=0.35 v(xdut.xdetb.tap)=0.35

@@ -39,14 +39,14 @@ Every figure is one run of `signoff sim benches/crossed.toml BENCH --corner CROS
 | driver | driver_ended_write | at most 0.33 | met 0.0148881 | met 0.0150033 | met 0.0101932 | met 0.0172469 |
 | driver | driver_float_write | at most 0.33 | met 0.0510426 | met 0.05376 | met 0.0379257 | met 0.0571117 |
 | driver | driver_strobe_reset | at most 0 | met 0 | met 0 | met 0 | met 0 |
-| coldstart | pg_time | at most 60 | met 6.964 ms | met 4.56 ms | met 5.422 ms | met 6.275 ms |
-| coldstart | vddl_at_pg | at least 1.6, at most 1.95 | met 1.763 V | met 1.713 V | met 1.684 V | met 1.772 V |
-| coldstart | coldstart_vddl_max | at most 1.95 | met 1.763 V | met 1.713 V | met 1.686 V | met 1.773 V |
+| coldstart | pg_time | at most 60 | met 6.967 ms | met 4.561 ms | met 5.418 ms | met 6.276 ms |
+| coldstart | vddl_at_pg | at least 1.6, at most 1.95 | met 1.763 V | met 1.713 V | met 1.683 V | met 1.772 V |
+| coldstart | coldstart_vddl_max | at most 1.95 | met 1.763 V | met 1.713 V | met 1.686 V | met 1.772 V |
 | coldstart | coldstart_switch_before_ok | at most 1 | met 0.1144 mA | met 0.0876 mA | met 0.0876 mA | met 0.1144 mA |
 | startup | startup | at least 1, at most 1 | met 1 | met 1 | met 1 | met 1 |
 | loops | ldo_stability | at least 45 | met 50.4175 deg | met 90.7273 deg | met 90.6991 deg | met 50.3281 deg |
-| loops | clamp_stability | at least 45 | met 87.4919 deg | met 87.6919 deg | met 87.9301 deg | met 87.3353 deg |
-| clamp | clamp_onset | at least 5.25 | met 5.3314 V | met 5.35128 V | met 5.35134 V | met 5.33299 V |
+| loops | clamp_stability | at least 45 | met 87.5211 deg | met 87.7223 deg | met 87.9529 deg | met 87.372 deg |
+| clamp | clamp_onset | at least 5.25 | met 5.32488 V | met 5.35124 V | met 5.35125 V | met 5.32573 V |
 | detector | detector_edges | at least 0, at most 0 | met 0 | met 0 | met 0 | met 0 |
 | detector | detector_vgs | at most 5.5 | met 4.59442 V | met 4.52876 V | met 5.2278 V | met 4.58688 V |
 | detector | detector_rise, nominal figure | at least -110, at most -40, not judged | -63.294 mV | -79.24 mV | -79.456 mV | -63.295 mV |

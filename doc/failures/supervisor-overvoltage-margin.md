@@ -11,4 +11,4 @@ Attempts, each the detection bench at fast_hot over 8 seeds:
 
 The shunt's onset, which clamp_onset judges, is a separate amplifier and did not move (5.334 V at tt, 5.351 V at fast_hot).
 
-With the larger mirror, the reset operating point of the op bench at fast_hot fell back to a transient start in CI at a59bda0 (gmin and source stepping failed). Nodesets on the comparator's inner nodes and output restored it there, but in CI at 24393dd detection seed 5 at fast_hot then fell back in its turn. Nodesets on the output alone (OVER low, OVER_N at the store, benches/reset_state.sp) gave a converged operating point for both, in the op bench at tt, slow_cold and fast_hot and in that seed's deck.
+With the larger mirror, the reset operating point of the op bench at fast_hot fell back to a transient start in CI at a59bda0 (gmin and source stepping failed), while every detection seed converged. Nodesets in the shared reset state restored the op bench but moved the failure to the detection bench: with the comparator's inner nodes and output hinted, seed 5 at fast_hot fell back (CI at 24393dd), and with its output alone, seed 7 (CI at 1a9d6eb). The nodesets on the output (OVER low, OVER_N at the store) now stand in the op bench alone, whose operating point then converges at tt, slow_cold and fast_hot (`signoff sim signoff/fogflip.toml op`), and the shared reset state is that of a59bda0, under which all 24 detection seeds converged in CI. The whole-circuit operating point stays sensitive to its hints, and a change of netlist can move a fallback from one deck or seed to another.
